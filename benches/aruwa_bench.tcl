@@ -1,0 +1,138 @@
+source [file join [file dirname [file normalize [info script]]] .. trim aruwa_trim.tcl]
+
+namespace eval aruwa_bench {
+    variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
+
+    variable sparam_ports {
+v1 p1 0 dc 0 ac 1 portnum 1 z0 50
+cblock1 p1 pin 20p
+cblock2 rfout p2 20p
+v2 p2 0 dc 0 ac 0 portnum 2 z0 50
+}
+
+    variable noise_ports {
+vsource ps 0 dc 0 ac 1
+rsource ps p1 50 noisy=0
+cblock1 p1 pin 20p
+cblock2 rfout p2 20p
+rload p2 0 50 noisy=0
+}
+
+    # s21 at 6 GHz as the tester reads it, at the search's 27 C
+    variable gain6_sparam {
+option temp=27
+sp lin 1 6e9 6e9
+let gain6_db = db(S_2_1)
+print gain6_db
+}
+
+    # the same from an ac source of 1 V behind 50 ohm into 50 ohm
+    variable gain6_ac {
+option temp=27
+ac lin 1 6e9 6e9
+let gain6_db = db(2*v(p2))
+print gain6_db
+}
+}
+
+proc aruwa_bench::corner {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        error "SIGNOFF_$name is not set"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+proc aruwa_bench::seed {} {
+    if {[info exists ::env(SIGNOFF_SEED)] && [regexp {^[0-9]+$} $::env(SIGNOFF_SEED)]} {
+        return $::env(SIGNOFF_SEED)
+    }
+    return 1
+}
+
+# deck of header, cells, levels above them and the bench's own ports;
+# edits maps netlist or a level to regsub pairs applied to a copy of it
+proc aruwa_bench::write_deck {name ports {edits {}}} {
+    variable root
+
+    set sources [dict create netlist [corner NETLIST]]
+    foreach level {surroundings aruwa_core aruwa} {
+        dict set sources $level [file join $root spice $level.spice]
+    }
+    dict for {source substitutions} $edits {
+        set channel [open [dict get $sources $source] r]
+        set text [read $channel]
+        close $channel
+        foreach {pattern replacement} $substitutions {
+            if {![regsub -all -line $pattern $text $replacement text]} {
+                error "edit '$pattern' matches nothing in $source"
+            }
+        }
+        set copy [file join [corner DIR] $name.$source.spice]
+        set channel [open $copy w]
+        puts -nonewline $channel $text
+        close $channel
+        dict set sources $source $copy
+    }
+
+    set path [file join [corner DIR] $name.cir]
+    set channel [open $path w]
+    puts $channel "aruwa $name bench"
+    puts $channel ".include [corner HEADER]"
+    dict for {source file} $sources {
+        puts $channel ".include $file"
+    }
+    puts $channel ".include [file join $root benches fixture.spice]"
+    puts $channel $ports
+    puts $channel ".end"
+    close $channel
+    return $path
+}
+
+# search at the corner's process, 27 C and 1.2 V, then leave the session
+# at the chosen code with the corner's own supply for the next reset
+proc aruwa_bench::trimmed_session {deck {measure sparam}} {
+    variable gain6_$measure
+
+    set session [aruwa_ngspice::start $deck -seed [seed] -measure [set gain6_$measure]]
+    aruwa_ngspice::send $session {alterparam vdd=1.2}
+    set result [aruwa_trim::search [list aruwa_ngspice::reading $session] 10.0]
+    aruwa_ngspice::select $session [dict get $result code]
+    aruwa_ngspice::send $session "alterparam vdd=[corner VDD]"
+    return [list $session $result]
+}
+
+# commands that rerun the circuit at the corner's own temperature
+proc aruwa_bench::at_corner {args} {
+    return [list reset "option temp=[corner TEMP]" {*}$args]
+}
+
+proc aruwa_bench::values {lines names} {
+    set values [dict create]
+    foreach line $lines {
+        foreach name $names {
+            if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
+                dict set values $name $value
+            }
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "ngspice printed no value for $name"
+        }
+        if {![aruwa_trim::is_number [dict get $values $name]]} {
+            error "$name is not a number: '[dict get $values $name]'"
+        }
+    }
+    return $values
+}
+
+proc aruwa_bench::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc aruwa_bench::run {body} {
+    if {[catch {uplevel 1 $body} message]} {
+        puts stderr "bench failed: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,26 @@
+aruwa function bench
+.include spice/surroundings.spice
+.include spice/aruwa_core.spice
+.include spice/aruwa.spice
+.include benches/fixture.spice
+
+* -30 dBm available at 6 GHz, switched on once the bias has settled
+vsource ps 0 dc 0 sin(0 20m 6e9 3u)
+rsource ps p1 50
+cblock1 p1 pin 20p
+cblock2 rfout p2 20p
+rload p2 0 50
+
+.control
+set num_threads=1
+save v(p2) l.xdut.xls.lcoil#branch l.xdut.xle.lcoil#branch
+tran 1n 3.004u uic
+meas tran i1 avg l.xdut.xls.lcoil#branch from=2.5u to=3u
+meas tran i2 avg l.xdut.xle.lcoil#branch from=2.5u to=3u
+meas tran vpp pp v(p2) from=3.002u to=3.004u
+let i1_ma = 1e3*abs(i1)
+let i2_ma = 1e3*abs(i2)
+let gain6_db = 20*log10(vpp/20m)
+print gain6_db i1_ma i2_ma
+.endc
+.end

@@ -1,0 +1,8 @@
+.subckt aruwa rfin rfout trim3 trim2 trim1 trim0 vdd vss
+xcore rfin x y rfout trim3 trim2 trim1 trim0 vdd vss aruwa_core
+
+* coils
+xls rfin vss coil l=10n
+xlc vdd x coil l=11n
+xle x y coil l=3.6n
+.ends aruwa
