@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {folded common-gate input stage} -300 -320 0 0 0.5 0.5 {}
-T {input resistance about 35 ohm at 3 mA,
+T {input resistance about 31 ohm at 3.5 mA,
 2 um fingers share drains} -60 80 0 0 0.25 0.25 {}
 T {fold branch near 1 mA, gm2 sets the
 termination of the Le section, bulk on y} 240 80 0 0 0.25 0.25 {}
@@ -15,8 +15,8 @@ T {first shunt arm of the
 Le section, choke near 3.1 GHz} 710 80 0 0 0.25 0.25 {}
 T {small shunt at y, peaks
 the fold near 8 GHz} 860 80 0 0 0.25 0.25 {}
-T {gain load, z stays near
-0.4 V at 0.95 mA} 1010 80 0 0 0.25 0.25 {}
+T {gain load 500 ohm, z stays
+under 0.46 V at 0.95 mA} 1010 80 0 0 0.25 0.25 {}
 T {gate bypass, keeps the
 CG source impedance positive} 1160 80 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 -240 0 0 {name=p1 lab=rfin}
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 750 30 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=Ce model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l13 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1050 0 0 0 {name=RL w=2e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1050 0 0 0 {name=RL w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1050 -30 0 0 {name=l15 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 1050 30 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cg1 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
