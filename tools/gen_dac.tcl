@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cell aruwa_dac
 set ports {rfout irep iref trim3 trim2 trim1 trim0 vdd vss}
+set base_units 6
 set bit_units {1 2 4 8}
 
 # device sizes in micrometres
@@ -107,11 +108,11 @@ mos nmos mreference_cascode 0 -700 iref iref reference_drain \
 note 80 -760 "weak inversion, holds reference_drain near rfout"
 resistor rfilter 500 -600 iref vbn $filter_width $filter_length
 note 440 -700 "10 k with cdecouple_vbn keeps bias noise off vbn"
-capacitor cdecouple_vbn 1500 -600 vbn [expr {round($decouple_side * sqrt(8))}]
+capacitor cdecouple_vbn 1500 -600 vbn [expr {round($decouple_side * sqrt($base_units))}]
 note 1440 -700 "0.6 pf per unit against cgd feedthrough"
 
 # output and replica units, one instance each
-set groups [list base vbn 8]
+set groups [list base vbn $base_units]
 set bit 0
 foreach units $bit_units {
     lappend groups bit$bit gate$bit $units

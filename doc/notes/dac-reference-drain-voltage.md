@@ -1,0 +1,8 @@
+# A plain diode reference set the DAC units 22% low
+
+With the reference diode's drain at its gate voltage, about 0.6 V, units whose drains sit at rfout near
+0.25 V carried only 0.78 times the intended current, and a plain replica moved by 6% with vdd. The reference
+now sits under a wide diode-connected cascode that holds its drain near the rfout level, and each bit's
+replica units have their own cascode at the same current density.
+
+The figures come from block runs of the cell alone, with ideal stand-ins for its neighbours, made while it was designed and not kept in the project.
