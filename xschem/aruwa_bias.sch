@@ -282,13 +282,13 @@ N 1940 0 1940 -30 {lab=vdd}
 T {iref 33 uA, 11 units} 2050 -70 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 400 0 0 {name=MPG1
 l=2u
-w=112u
-ng=28
+w=128u
+ng=32
 m=1
-as=22.48p
-ad=21.28p
-ps=131.24u
-pd=122.64u
+as=25.52p
+ad=24.32p
+ps=148.76u
+pd=140.16u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -299,7 +299,7 @@ C {devices/lab_pin.sym} 1940 460 1 1 {name=l44 sig_type=std_logic lab=vg1_replic
 N 1900 400 1880 400 {lab=pgate}
 C {devices/lab_pin.sym} 1880 400 0 0 {name=l45 sig_type=std_logic lab=pgate}
 N 1940 400 1940 370 {lab=vdd}
-T {vg1 replica 84 uA, 28 units} 2050 330 0 0 0.25 0.25 {}
+T {vg1 replica 96 uA, 32 units} 2050 330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 800 0 0 {name=MN1R
 l=0.13u
 w=2u

@@ -5,18 +5,18 @@ V {}
 S {}
 E {}
 T {folded common-gate input stage} -300 -320 0 0 0.5 0.5 {}
-T {input resistance about 31 ohm at 3.5 mA,
+T {input resistance about 31 ohm at 3.9 mA,
 2 um fingers share drains} -60 80 0 0 0.25 0.25 {}
-T {fold branch near 1 mA, gm2 sets the
+T {fold branch near 0.9 mA, gm2 sets the
 termination of the Le section, bulk on y} 240 80 0 0 0.25 0.25 {}
 T {with pad and M1, about
 0.19 pF at rfin} 560 80 0 0 0.25 0.25 {}
 T {first shunt arm of the
-Le section, choke near 3.1 GHz} 710 80 0 0 0.25 0.25 {}
+Le section, 45 fF} 710 80 0 0 0.25 0.25 {}
 T {small shunt at y, peaks
 the fold near 8 GHz} 860 80 0 0 0.25 0.25 {}
-T {gain load 500 ohm, z stays
-under 0.46 V at 0.95 mA} 1010 80 0 0 0.25 0.25 {}
+T {gain load 500 ohm, z near
+0.45 V at 0.9 mA} 1010 80 0 0 0.25 0.25 {}
 T {gate bypass, keeps the
 CG source impedance positive} 1160 80 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 -240 0 0 {name=p1 lab=rfin}
