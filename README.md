@@ -2,15 +2,16 @@
 
 ARUWA is a folded common-gate low-noise amplifier hard macro for the UWB ranging receiver, in IHP SG13G2
 with sg13_lv devices on a 1.2 V supply. It amplifies 3.1 to 8 GHz by 10 dB at 6 GHz into the mixer, and a
-4-bit code on pins, chosen once per die by the production trim, sets the gain. It holds its figures from
-1.08 to 1.32 V and from -40 to 125 C.
+4-bit code on pins, chosen once per die by the production trim, sets the gain. It is specified from 1.08 to
+1.32 V and from -40 to 125 C. The rows that the schematic does not meet yet at every corner are marked open
+below and stand in `signoff/pending`.
 
 ```
                           vdd                 vdd
                            |                   |
                           Lc 11 nH          aruwa_bias (constant-gm reference, start-up,
                            |                   |        replicas for vg1, vg2 and vb)
-port - bond wire - rfin - M1 - x - Le 3.6 nH - y - M2 - z - Cc - g - M3 - rfout - port || 100 fF
+port - bond wire - rfin - M1 - x - Le 4.5 nH - y - M2 - z - Cc - g - M3 - rfout - port || 100 fF
                     |  |  vg1 |               |  vg2  |          |  vdd   |
                   Cin  Ls    Cx              Ce       RL         Rb      aruwa_dac
                     |  |      |               |       |          |        | trim[3:0]
@@ -25,18 +26,84 @@ DAC sets its tail current, so its gain follows the trim code.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists of the four leaf cells with estimated wire loads, simulated
+by `signoff run signoff/aruwa.toml` (the run of `make check`) in the bench named in the last column. Rows
+after trim use the code that the trim search picks at the corner's process at 27 C and 1.2 V. The worst
+corner is over tt, ss_hot, ss_cold and ff_cold, and a row marked open stands in `signoff/pending`.
+
+| figure | limit | at tt | worst corner | from | bench |
+|---|---|---|---|---|---|
+| S21, 3.1 to 8 GHz, after trim | at least 7 dB | 9.10 dB | 5.38 dB at ss_hot, open | schematic | sparam |
+| S11, 3.1 to 8 GHz, after trim | at most -7 dB | -12.7 dB | -11.0 dB at ff_cold | schematic | sparam |
+| NF, 3.1 to 8 GHz, after trim | at most 5 dB | 4.29 dB | 6.06 dB at ss_hot, open | schematic | noise |
+| Rollett K, 0.5 to 20 GHz, all 16 codes | above 1 | 157 | 132 at ff_cold | schematic | stability |
+| S21 at 6 GHz after trim, 27 C and 1.2 V | 9 to 11 dB | 9.96 dB (code 15) | 9.49 dB at ss (code 15) | schematic | trim |
+| the same, 10 mismatch samples at tt | 9 to 11 dB | 9.56 to 10.05 dB | | schematic | trim |
+| S21 at 6 GHz at code 8, untrimmed | printed | 9.51 dB | 8.99 dB at ss | schematic | trim |
+| trim span, code 0 to 15, at 6 GHz | at least 2 dB | 2.51 dB | 2.20 dB at ff_cold | schematic | trim |
+| IIP3, two tones at 6 GHz | at least -10 dBm | not built | | model | open |
+| supply current, trimmed code | at most 14 mA | 11.9 mA | | schematic | supply |
+| model against transistors, 6 GHz | at most 0.5 dB | not built | | model | open |
+| 6 GHz tone gain from power-up, code 8 | 7 to 13 dB | 9.45 dB | 7.14 dB at ss_hot | schematic | function |
+| settling after a supply ramp | at most 10 us | 0.73 us | 1.16 us at ss_cold | schematic | startup |
+| S21, 3.1 to 10.6 GHz (stretch) | at least 6 dB | 4.55 dB | 0.99 dB at ss_hot | schematic | sparam |
+| NF at typical (stretch) | at most 4 dB | 4.29 dB | | schematic | noise |
+
+The trim span is the project's own row. At tt the function bench measures I1 = 3.88 mA and I2 = 0.89 mA, and
+the supply current at code 15 is 11.9 mA.
+
+The noise bench prints each device group's share of F - 1 at the frequency where NF is worst:
+
+| group | tt, 3.1 GHz | ss_hot, 8 GHz |
+|---|---|---|
+| M1 | 0.53 | 0.63 |
+| RL | 0.59 | 0.42 |
+| M2 | 0.12 | 1.00 |
+| DAC | 0.13 | 0.57 |
+| follower M3 and Rb | 0.10 | 0.29 |
+| Lc loss | 0.12 | 0.03 |
+| Ls loss | 0.05 | 0.01 |
+| Le loss | 0.02 | 0.06 |
+| bias | 0.02 | 0.03 |
+| bond wire and others | 0.003 | 0.004 |
+| F - 1 in all | 1.68 | 3.04 |
+
+At ss_hot the fold and the output branch dominate at the top of the band, because the Le section that lifts
+the gain there also lowers the source impedance that M2 sees.
 
 ## Band-pass section
 
-RESULTS_TECHNIQUE
+The Le-Ce section was measured by `make technique` at tt, once as built and once with Le shorted and Ce
+removed, each after its own trim search:
+
+| S21 after trim | 3.1 GHz | 6 GHz | 8 GHz | trim code |
+|---|---|---|---|---|
+| with Le and Ce | 10.01 dB | 9.96 dB | 9.10 dB | 15 |
+| Le shorted, Ce removed | 11.33 dB | 8.43 dB | 5.09 dB | 15 |
+
+Without the section the choke alone folds the current, and the band falls by 6 dB from 3.1 to 8 GHz. With it
+the band is within 0.9 dB. `make s11-single-wire` replaces the double bond by one 1 nH wire of 0.2 ohm. At tt
+S11 is then at most -8.3 dB over the band and S21 at least 8.5 dB.
+
+## Crossings
+
+`make crossings` runs the function and start-up benches outside CI at ss_cold, at ff with 125 C and 1.08 V,
+and with slow transistors against best-case passives and fast ones against worst-case passives. The corners
+are in `tools/crossings.toml`. Every row held in the last run:
+
+| crossing | gain at 6 GHz, code 8 | settling |
+|---|---|---|
+| ss, 1.08 V, -40 C, worst-case passives | 8.73 dB | 1.16 us |
+| ff, 1.08 V, 125 C, best-case passives | 8.02 dB | 0.57 us |
+| ss, 1.2 V, 27 C, best-case passives | 9.15 dB | 0.69 us |
+| ff, 1.2 V, 27 C, worst-case passives | 9.68 dB | 0.81 us |
 
 ## Ports of aruwa
 
 | port | direction | DC level | notes |
 |---|---|---|---|
-| rfin | in | about 0.12 V | source of M1, DC path through Ls; the driver must be AC-coupled |
-| rfout | out | about 0.25 V | drives the mixer (100 fF); AC-coupled at the load |
+| rfin | in | about 0.15 V | source of M1, DC path through Ls; the driver must be AC-coupled |
+| rfout | out | 0.19 to 0.29 V | drives the mixer (100 fF); AC-coupled at the load |
 | trim3 to trim0 | in | CMOS, 1 = vdd | gain code, static in operation, trim3 is the MSB, reset code 8 |
 | vdd | supply | 1.08 to 1.32 V | |
 | vss | ground | 0 V | substrate |
@@ -54,7 +121,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `make check` | the test command: the trim tests, then `signoff run` on every configuration in `signoff/` |
 | `make s11-single-wire` | S11 with one 1 nH bond wire in place of the double bond, at tt |
 | `make technique` | S21 with and without the Le-Ce band-pass section, at tt |
-| `make crossings` | the function and start-up benches at the crossings of the corners (outside CI) |
+| `make crossings` | the function and start-up benches at the crossings of the corners, outside CI |
 
 `.ci/run` installs the Debian packages that the checks use and calls `make check`.
 
