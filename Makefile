@@ -24,6 +24,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 test:
 	tclsh tests/run_trim_tests.tcl
+	tclsh tests/run_bench_tests.tcl
 
 check: netlists test
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

@@ -26,6 +26,33 @@ let gain6_db = db(S_2_1)
 print gain6_db
 }
 
+    # band limits on a 0.1 GHz grid from 0.5 to 12 GHz, so the band edges are points
+    variable band_measure {
+        {sp lin 116 0.5e9 12e9}
+        {let f = real(frequency)}
+        {let band = (f ge 3.0999e9) and (f le 8.0001e9)}
+        {let wide = (f ge 3.0999e9) and (f le 10.6001e9)}
+        {let s21 = db(S_2_1)}
+        {let s11 = db(S_1_1)}
+        {let s21_min_db = vecmin(s21*band + 1e3*(1 - band))}
+        {let s11_max_db = vecmax(s11*band - 1e3*(1 - band))}
+        {let s21_min_wide_db = vecmin(s21*wide + 1e3*(1 - wide))}
+        {let s21_3g1_db = s21[26]}
+        {let s21_6g_db = s21[55]}
+        {let s21_8g_db = s21[75]}
+        {print s21_min_db s11_max_db s21_min_wide_db s21_3g1_db s21_6g_db s21_8g_db}
+    }
+    variable band_figures {s21_min_db s11_max_db s21_min_wide_db s21_3g1_db s21_6g_db s21_8g_db}
+
+    # idle current from a transient, because an operating point can settle a
+    # self-biased reference in a wrong state
+    variable idle_measure {
+        {tran 10n 5u uic}
+        {meas tran idd avg i(vsupply) from=4u to=5u}
+        {let idd_ma = -1e3*idd}
+        {print idd_ma}
+    }
+
     # the same from an ac source of 1 V behind 50 ohm into 50 ohm
     variable gain6_ac {
 option temp=27

@@ -14,13 +14,26 @@ rload p2 0 50
 .control
 set num_threads=1
 save v(p2) l.xdut.xls.lcoil#branch l.xdut.xle.lcoil#branch
+* a tight truncation error makes the tone take about 38 samples a period
+option trtol=1
 tran 1n 3.004u uic
 meas tran i1 avg l.xdut.xls.lcoil#branch from=2.5u to=3u
 meas tran i2 avg l.xdut.xle.lcoil#branch from=2.5u to=3u
 meas tran vpp pp v(p2) from=3.002u to=3.004u
 let i1_ma = 1e3*abs(i1)
 let i2_ma = 1e3*abs(i2)
-let gain6_db = 20*log10(vpp/20m)
-print gain6_db i1_ma i2_ma
+print i1_ma i2_ma
+
+* no global step is set, so the tone must force its own steps; from fewer
+* than 20 samples a period the peak could read more than 0.1 dB low
+let window = (time ge 3.002u) and (time le 3.004u)
+let samples = mean(window)*length(window)
+print samples
+if samples ge 240
+  let gain6_db = 20*log10(vpp/20m)
+  print gain6_db
+else
+  echo "tone undersampled: no gain"
+end
 .endc
 .end

@@ -1,154 +1,24 @@
 source [file join [file dirname [info script]] aruwa_bench.tcl]
-
-namespace eval noise {
-    variable boltzmann 1.380649e-23
-    variable source_ohm 50.0
-
-    # device groups by instance path, first match wins
-    variable groups {
-        m1       {xstage.xm1.}
-        m2       {xstage.xm2.}
-        rl       {xstage.xrl.}
-        coil_lc  {xdut.xlc.}
-        coil_ls  {xdut.xls.}
-        coil_le  {xdut.xle.}
-        bondwire {xbond.}
-        buffer   {xbuffer.}
-        dac      {xdac.}
-        bias     {xbias.}
-        other    {}
-    }
-}
-
-# ascii raw file of one plot: names and one list of values per vector
-proc noise::read_raw {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    if {![regexp {No\. Variables:\s*(\d+)} $text -> count] || ![regexp {No\. Points:\s*(\d+)} $text -> points]} {
-        error "raw file $path has no variable or point count"
-    }
-    set start [string first "Variables:\n" $text]
-    set values_at [string first "Values:\n" $text]
-    if {$start < 0 || $values_at < 0} {
-        error "raw file $path has no variable or value section"
-    }
-    set names {}
-    foreach line [lrange [split [string range $text $start $values_at] "\n"] 1 $count] {
-        if {![regexp {^\s*\d+\s+(.+?)\s+\S+\s*$} $line -> name]} {
-            error "raw file $path: unreadable variable line '$line'"
-        }
-        lappend names $name
-    }
-    set numbers [regexp -all -inline {\S+} [string range $text [expr {$values_at + 8}] end]]
-    if {[llength $numbers] != $points * ($count + 1)} {
-        error "raw file $path holds [llength $numbers] numbers, expected [expr {$points * ($count + 1)}]"
-    }
-    set data [dict create]
-    foreach name $names {
-        dict set data $name {}
-    }
-    for {set point 0} {$point < $points} {incr point} {
-        set row [lrange $numbers [expr {$point * ($count + 1) + 1}] [expr {($point + 1) * ($count + 1) - 1}]]
-        foreach name $names value $row {
-            if {![aruwa_trim::is_number $value]} {
-                error "raw file $path: '$value' is not a number"
-            }
-            dict lappend data $name $value
-        }
-    }
-    return $data
-}
-
-# a device's total is the vector that no other vector's name extends by _suffix
-proc noise::device_totals {data} {
-    set names [lsearch -all -inline -glob [dict keys $data] onoise_*]
-    set totals {}
-    foreach name $names {
-        if {$name eq "onoise_spectrum"} {
-            continue
-        }
-        set total 1
-        foreach other $names {
-            if {$other ne $name && [string first $other $name] == 0 && [string index $name [string length $other]] eq "_"} {
-                set total 0
-                break
-            }
-        }
-        if {$total} {
-            lappend totals $name
-        }
-    }
-    return $totals
-}
-
-proc noise::group_of {name} {
-    variable groups
-    foreach {group patterns} $groups {
-        foreach pattern $patterns {
-            if {[string first $pattern $name] >= 0} {
-                return $group
-            }
-        }
-    }
-    return other
-}
+source [file join [file dirname [info script]] noise_measure.tcl]
 
 aruwa_bench::run {
     set deck [aruwa_bench::write_deck noise $aruwa_bench::noise_ports]
     lassign [aruwa_bench::trimmed_session $deck ac] session result
 
     set raw [file join [aruwa_bench::corner DIR] noise.raw]
-    set lines [aruwa_ngspice::send $session {*}[aruwa_bench::at_corner \
+    aruwa_ngspice::send $session {*}[aruwa_bench::at_corner \
         {noise v(p2) vsource lin 50 3.1e9 8e9 1} \
         {setplot previous} \
         {set filetype=ascii} \
-        "write $raw"]]
+        "write $raw"]
     aruwa_ngspice::stop $session
 
-    set data [noise::read_raw $raw]
-    foreach name {frequency onoise_spectrum inoise_spectrum} {
-        if {![dict exists $data $name]} {
-            error "noise plot has no vector $name"
-        }
-    }
-    set reference [expr {4.0 * $noise::boltzmann * 290.0 * $noise::source_ohm}]
-
-    # gain from vsource to the load is the ratio of output to input noise
-    set gains {}
-    foreach output [dict get $data onoise_spectrum] input [dict get $data inoise_spectrum] {
-        lappend gains [expr {$output / $input}]
-    }
-
-    # worst frequency
-    set worst -1
-    set point 0
-    foreach total [dict get $data onoise_spectrum] gain $gains {
-        set excess [expr {$total * $total / ($reference * $gain * $gain)}]
-        if {$worst < 0 || $excess > $worst_excess} {
-            set worst $point
-            set worst_excess $excess
-        }
-        incr point
-    }
-    set gain [lindex $gains $worst]
-
-    # contributions to F - 1 at that frequency
-    set parts [dict create]
-    foreach {group patterns} $noise::groups {
-        dict set parts $group 0.0
-    }
-    foreach name [noise::device_totals $data] {
-        set density [lindex [dict get $data $name] $worst]
-        dict set parts [noise::group_of $name] [expr {[dict get $parts [noise::group_of $name]] + $density * $density / ($reference * $gain * $gain)}]
-    }
-
+    set figures [noise::figures [noise::read_raw $raw]]
     aruwa_bench::figure code [dict get $result code]
-    aruwa_bench::figure nf_max_db [expr {10.0 * log10(1.0 + $worst_excess)}]
-    aruwa_bench::figure nf_max_ghz [expr {[lindex [dict get $data frequency] $worst] / 1e9}]
-    aruwa_bench::figure noise_total [expr {$worst_excess}]
-    dict for {group part} $parts {
+    foreach name {nf_max_db nf_max_ghz noise_total} {
+        aruwa_bench::figure $name [dict get $figures $name]
+    }
+    dict for {group part} [dict get $figures parts] {
         aruwa_bench::figure noise_$group $part
     }
 }

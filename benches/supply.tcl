@@ -1,13 +1,7 @@
 source [file join [file dirname [info script]] aruwa_bench.tcl]
 
-# idle current from a transient, because an operating point can settle a
-# self-biased reference in a wrong state
 proc supply_ma {session} {
-    set lines [aruwa_ngspice::send $session {*}[aruwa_bench::at_corner \
-        {tran 10n 5u uic} \
-        {meas tran idd avg i(vsupply) from=4u to=5u} \
-        {let idd_ma = -1e3*idd} \
-        {print idd_ma}]]
+    set lines [aruwa_ngspice::send $session {*}[aruwa_bench::at_corner {*}$aruwa_bench::idle_measure]]
     return [dict get [aruwa_bench::values $lines idd_ma] idd_ma]
 }
 

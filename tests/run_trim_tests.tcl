@@ -1,39 +1,12 @@
 set tests [file dirname [file normalize [info script]]]
+source [file join $tests testlib.tcl]
 set root [file dirname $tests]
 set cases [file join $tests cases]
 set trim_script [file join $root trim aruwa_trim.tcl]
 set divider_measure "op\nlet gain6_db = db(v(out)/v(in))\nprint gain6_db"
 
-# tally
-set passed 0
-set failed 0
-set misses {}
-
-proc check {name body} {
-    if {[catch {uplevel 1 $body} message]} {
-        incr ::failed
-        lappend ::misses "$name: $message"
-        puts "MISS $name: $message"
-    } else {
-        incr ::passed
-        puts "ok   $name"
-    }
-}
-
-proc expect {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        error $message
-    }
-}
-
-proc near {value wanted {slack 1e-4}} {
-    return [expr {abs($value - $wanted) <= $slack}]
-}
-
 # scratch folder
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] aruwa_trim_tests.[pid]]
-file delete -force $scratch
-file mkdir $scratch
+set scratch [scratch_folder aruwa_trim_tests]
 set code_file [file join $scratch code.txt]
 
 check "trim procedure loads" {
@@ -41,14 +14,6 @@ check "trim procedure loads" {
 }
 
 # case helpers
-proc case_path {name} {
-    set path [file join $::cases $name]
-    if {![file readable $path]} {
-        error "case file $path is missing"
-    }
-    return $path
-}
-
 proc run_trim {args} {
     set stdout_file [file join $::scratch stdout.txt]
     set stderr_file [file join $::scratch stderr.txt]
@@ -274,15 +239,4 @@ check "ngspice line limit fails the reading" {
     }
 }
 
-# summary
-file delete -force $scratch
-
-if {[llength $misses] > 0} {
-    puts ""
-    puts "misses:"
-    foreach miss $misses {
-        puts "  $miss"
-    }
-}
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary

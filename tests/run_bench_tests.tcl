@@ -1,0 +1,283 @@
+set tests [file dirname [file normalize [info script]]]
+source [file join $tests testlib.tcl]
+set root [file dirname $tests]
+set cases [file join $tests cases]
+set scratch [scratch_folder aruwa_bench_tests]
+set env(SIGNOFF_TEMP) 27
+
+check "bench library loads" {
+    source [file join $root benches aruwa_bench.tcl]
+    source [file join $root benches noise_measure.tcl]
+}
+
+# noise plots typed in: at 3.1 GHz F - 1 is 1 with a gain of 1, at 8 GHz
+# F - 1 is 3 with a gain of 2, of which M1 gives 2 and Lc's loss 1
+set noise_names {
+    frequency
+    inoise_spectrum
+    onoise_n.xdut.xcore.xstage.xm1.nsg13_lv_nmos
+    onoise_n.xdut.xcore.xstage.xm1.nsg13_lv_nmos_idid
+    onoise_r.xdut.xlc.rcoil
+    onoise_r.xdut.xlc.rcoil_thermal
+    onoise_spectrum
+}
+set noise_low {3.1e9 8.9486112e-10 6.3276236e-10 6.3276236e-10 6.3276236e-10 6.3276236e-10 8.9486112e-10}
+set noise_high {8e9 1.5499449e-09 2.5310495e-09 2.5310495e-09 1.7897222e-09 1.7897222e-09 3.0998898e-09}
+
+proc noise_raw {name points {drop {}} {replace {}}} {
+    set keep {}
+    set names {}
+    foreach vector $::noise_names {
+        lappend keep [expr {$vector ni $drop}]
+        if {$vector ni $drop} {
+            lappend names $vector
+        }
+    }
+    set text "Title: noise case\nPlotname: Noise Spectral Density Curves\nFlags: real\n"
+    append text "No. Variables: [llength $names]\nNo. Points: [llength $points]\nVariables:\n"
+    set index 0
+    foreach vector $names {
+        append text "\t$index\t$vector\tvoltage-density\n"
+        incr index
+    }
+    append text "Values:\n"
+    set index 0
+    foreach point $points {
+        append text " $index"
+        foreach value $point kept $keep {
+            if {$kept} {
+                append text "\t[string map $replace $value]\n"
+            }
+        }
+        append text "\n"
+        incr index
+    }
+    set path [file join $::scratch $name.raw]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc expect_noise {figures} {
+    expect {[near [dict get $figures nf_max_db] 6.0206 1e-3]} "nf_max_db [dict get $figures nf_max_db], wanted 6.0206"
+    expect {[near [dict get $figures nf_max_ghz] 8.0 1e-6]} "nf_max_ghz [dict get $figures nf_max_ghz], wanted 8"
+    expect {[near [dict get $figures noise_total] 3.0 1e-4]} "noise_total [dict get $figures noise_total], wanted 3"
+    set parts [dict get $figures parts]
+    expect {[near [dict get $parts m1] 2.0 1e-4]} "m1 share [dict get $parts m1], wanted 2"
+    expect {[near [dict get $parts coil_lc] 1.0 1e-4]} "coil_lc share [dict get $parts coil_lc], wanted 1"
+    expect {[dict get $parts rl] == 0} "rl share [dict get $parts rl], wanted 0"
+}
+
+check "noise worst frequency, ascending points" {
+    expect_noise [noise::figures [noise::read_raw [noise_raw ascending [list $noise_low $noise_high]]]]
+}
+
+check "noise worst frequency, descending points" {
+    expect_noise [noise::figures [noise::read_raw [noise_raw descending [list $noise_high $noise_low]]]]
+}
+
+check "noise without input noise fails" {
+    set path [noise_raw missing [list $noise_low $noise_high] inoise_spectrum]
+    expect {[catch {noise::figures [noise::read_raw $path]} message]} "figures from a plot without inoise"
+    expect {[string match "*inoise_spectrum*" $message]} "failed for another reason: $message"
+}
+
+check "noise with a garbled value fails" {
+    set path [noise_raw garbled [list $noise_low $noise_high] {} {1.7897222e-09 1.789x7e-09}]
+    expect {[catch {noise::read_raw $path} message]} "read a garbled value"
+    expect {[string match "*not a number*" $message]} "failed for another reason: $message"
+}
+
+check "noise with a cut-off file fails" {
+    set path [noise_raw cut [list $noise_low $noise_high]]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string range $text 0 end-40]
+    close $channel
+    expect {[catch {noise::read_raw $path} message]} "read a cut-off file"
+    expect {[string match "*expected*" $message]} "failed for another reason: $message"
+}
+
+check "printed values: a missing one fails" {
+    expect {[catch {aruwa_bench::values {{a = 1}} {a b}} message]} "b was taken as printed"
+    expect {[string match "*no value for b*" $message]} "failed for another reason: $message"
+}
+
+check "printed values: a garbled one fails" {
+    expect {[catch {aruwa_bench::values {{a = nan}} {a}} message]} "nan was taken as a number"
+}
+
+# deck measurements: the bench's own control block on a circuit with a known answer
+proc control_block {bench} {
+    set channel [open [file join $::root benches $bench] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {(?w)^\.control$.*?^\.endc$} $text block]} {
+        error "no control block in $bench"
+    }
+    return $block
+}
+
+proc run_deck {name circuit bench} {
+    set path [file join $::scratch $name.cir]
+    set channel [open $path w]
+    puts $channel "$name\n$circuit\n[control_block $bench]\n.end"
+    close $channel
+    if {[catch {exec ngspice -b $path 2>@1} output]} {
+        error "ngspice failed on $name: [lindex [split $output \n] end]"
+    }
+    set figures [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)\s*$} $line -> key value] && [string is double -strict $value]} {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+proc figure_of {figures name} {
+    if {![dict exists $figures $name]} {
+        error "no figure $name"
+    }
+    return [dict get $figures $name]
+}
+
+# t pads whose attenuation depends on trim3: K is 1.25 at 3 dB and 2.125 at 6 dB
+proc pad {three_db_when} {
+    return "
+.param trim0=0 trim1=0 trim2=0 trim3=0
+.param through = {trim3 $three_db_when 0.5 ? 0.70710678 : 0.5}
+.param series = {50*(1 - through)/(1 + through)}
+.param shunt = {100*through/(1 - through*through)}
+v1 p1 0 dc 0 ac 1 portnum 1 z0 50
+r1 p1 mid {series}
+r2 mid 0 {shunt}
+r3 mid p2 {series}
+v2 p2 0 dc 0 ac 0 portnum 2 z0 50"
+}
+
+check "stability picks the least K, 3 dB pad at the upper codes" {
+    set figures [run_deck pad_upper [pad >] stability.sp]
+    expect {[near [figure_of $figures k_min] 1.25 1e-3]} "k_min [figure_of $figures k_min], wanted 1.25"
+    expect {[figure_of $figures k_min_code] == 8} "k_min_code [figure_of $figures k_min_code], wanted 8"
+}
+
+check "stability picks the least K, 3 dB pad at the lower codes" {
+    set figures [run_deck pad_lower [pad <] stability.sp]
+    expect {[near [figure_of $figures k_min] 1.25 1e-3]} "k_min [figure_of $figures k_min], wanted 1.25"
+    expect {[figure_of $figures k_min_code] == 0} "k_min_code [figure_of $figures k_min_code], wanted 0"
+}
+
+# a bias line that steps by 0.1 V a set time after the ramp, and a coil
+# current that shows whether the reference is on
+proc settling {fast slow current} {
+    return "
+.param ramp=10n vdd=1.2
+.param delay = {ramp < 1u ? $fast : $slow}
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+vrfout rfout 0 dc 0.25
+.subckt core
+vvg1 vg1 0 pwl(0 0.5 {ramp + delay} 0.5 {ramp + delay + 10n} 0.6)
+vvg2 vg2 0 dc 0.3
+vvb vb 0 dc 0.9
+.ends
+.subckt coil a b
+lcoil a b 1n
+.ends
+.subckt macro
+xcore core
+xls feed 0 coil
+ifeed 0 feed $current
+.ends
+xdut macro"
+}
+
+check "startup takes the slower ramp, fast ramp slower" {
+    set figures [run_deck settle_fast [settling 3u 1u 4m] startup.sp]
+    expect {[near [figure_of $figures settle_us] 3.0 0.03]} "settle_us [figure_of $figures settle_us], wanted 3"
+    expect {[near [figure_of $figures settle_slow_us] 1.0 0.03]} "settle_slow_us [figure_of $figures settle_slow_us], wanted 1"
+}
+
+check "startup takes the slower ramp, slow ramp slower" {
+    set figures [run_deck settle_slow [settling 1u 3u 4m] startup.sp]
+    expect {[near [figure_of $figures settle_us] 3.0 0.03]} "settle_us [figure_of $figures settle_us], wanted 3"
+    expect {[near [figure_of $figures settle_fast_us] 1.0 0.03]} "settle_fast_us [figure_of $figures settle_fast_us], wanted 1"
+}
+
+check "startup of a reference that stays off fails" {
+    set figures [run_deck settle_off [settling 1u 1u 0.5m] startup.sp]
+    expect {[figure_of $figures settle_us] >= 20} "settle_us [figure_of $figures settle_us], wanted 20"
+}
+
+# a 6 GHz tone of 31.62 mV at the load is 10 dB over -30 dBm from 50 ohm;
+# with the bench runs' reltol the 10 pF charge makes the solver follow the
+# tone, and 1 fF, below the charge tolerance, leaves the 1 ns step to sample
+# zero crossings
+proc tone {capacitance} {
+    return "
+.options reltol=1e-4
+vtone tone 0 dc 0 sin(0 31.6227766m 6e9 3u)
+rtone tone p2 0.1
+ctone p2 0 $capacitance
+.subckt coil a b
+lcoil a b 1n
+.ends
+.subckt macro
+xls input 0 coil
+iinput 0 input 3m
+xle fold 0 coil
+ifold fold 0 1m
+.ends
+xdut macro"
+}
+
+check "function gain and coil currents of a known tone" {
+    set figures [run_deck tone [tone 10p] function.sp]
+    expect {[near [figure_of $figures gain6_db] 10.0 0.05]} "gain6_db [figure_of $figures gain6_db], wanted 10"
+    expect {[near [figure_of $figures i1_ma] 3.0 1e-3]} "i1_ma [figure_of $figures i1_ma], wanted 3"
+    expect {[near [figure_of $figures i2_ma] 1.0 1e-3]} "i2_ma [figure_of $figures i2_ma], wanted 1"
+}
+
+check "function prints no gain from an undersampled tone" {
+    set figures [run_deck tone_undersampled [tone 1f] function.sp]
+    expect {![dict exists $figures gain6_db]} "a gain was printed from [figure_of $figures samples] samples"
+}
+
+# command bench measurements through an ngspice session
+proc session_deck {name circuit} {
+    set path [file join $::scratch $name.cir]
+    set channel [open $path w]
+    puts $channel "$name\n$circuit\n.end"
+    close $channel
+    return [aruwa_ngspice::start $path -measure {echo unused}]
+}
+
+# 2 nH in series between the ports: |S21| falls as 1/sqrt(1 + (wL/100)^2)
+check "band limits of a series inductor" {
+    set session [session_deck series_l "
+v1 p1 0 dc 0 ac 1 portnum 1 z0 50
+l1 p1 p2 2n
+v2 p2 0 dc 0 ac 0 portnum 2 z0 50"]
+    set lines [aruwa_ngspice::send $session {*}[aruwa_bench::at_corner {*}$aruwa_bench::band_measure]]
+    aruwa_ngspice::stop $session
+    set values [aruwa_bench::values $lines $aruwa_bench::band_figures]
+    foreach {name wanted} {s21_min_db -3.0334 s11_max_db -2.9874 s21_min_wide_db -4.4316
+                           s21_3g1_db -0.6136 s21_6g_db -1.9548 s21_8g_db -3.0334} {
+        expect {[near [dict get $values $name] $wanted 2e-3]} "$name [dict get $values $name], wanted $wanted"
+    }
+}
+
+check "idle current of a 120 ohm load" {
+    set session [session_deck load "
+vsupply vdd 0 dc 1.2 pwl(0 0 10n 1.2)
+rload vdd 0 120"]
+    set lines [aruwa_ngspice::send $session {*}[aruwa_bench::at_corner {*}$aruwa_bench::idle_measure]]
+    aruwa_ngspice::stop $session
+    set current [dict get [aruwa_bench::values $lines idd_ma] idd_ma]
+    expect {[near $current 10.0 1e-3]} "idd_ma $current, wanted 10"
+}
+
+summary

@@ -44,7 +44,7 @@ corner is over tt, ss_hot, ss_cold and ff_cold, and a row marked open stands in 
 | IIP3, two tones at 6 GHz | at least -10 dBm | not built | | model | open |
 | supply current, trimmed code | at most 14 mA | 11.9 mA | | schematic | supply |
 | model against transistors, 6 GHz | at most 0.5 dB | not built | | model | open |
-| 6 GHz tone gain from power-up, code 8 | 7 to 13 dB | 9.45 dB | 7.14 dB at ss_hot | schematic | function |
+| 6 GHz tone gain from power-up, code 8 | 7 to 13 dB | 9.51 dB | 7.22 dB at ss_hot | schematic | function |
 | settling after a supply ramp | at most 10 us | 0.73 us | 1.16 us at ss_cold | schematic | startup |
 | S21, 3.1 to 10.6 GHz (stretch) | at least 6 dB | 4.55 dB | 0.99 dB at ss_hot | schematic | sparam |
 | NF at typical (stretch) | at most 4 dB | 4.29 dB | | schematic | noise |
@@ -93,10 +93,10 @@ are in `tools/crossings.toml`. Every row held in the last run:
 
 | crossing | gain at 6 GHz, code 8 | settling |
 |---|---|---|
-| ss, 1.08 V, -40 C, worst-case passives | 8.73 dB | 1.16 us |
-| ff, 1.08 V, 125 C, best-case passives | 8.02 dB | 0.57 us |
-| ss, 1.2 V, 27 C, best-case passives | 9.15 dB | 0.69 us |
-| ff, 1.2 V, 27 C, worst-case passives | 9.68 dB | 0.81 us |
+| ss, 1.08 V, -40 C, worst-case passives | 8.81 dB | 1.16 us |
+| ff, 1.08 V, 125 C, best-case passives | 8.05 dB | 0.57 us |
+| ss, 1.2 V, 27 C, best-case passives | 9.18 dB | 0.69 us |
+| ff, 1.2 V, 27 C, worst-case passives | 9.70 dB | 0.81 us |
 
 ## Ports of aruwa
 
@@ -118,7 +118,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | command | what it does |
 |---|---|
 | `make` | netlists the leaf cells from xschem and runs the function and sparam benches at tt |
-| `make check` | the test command: the trim tests, then `signoff run` on every configuration in `signoff/` |
+| `make check` | the test command: the trim and bench measurement tests, then `signoff run` on every configuration in `signoff/` |
 | `make s11-single-wire` | S11 with one 1 nH bond wire in place of the double bond, at tt |
 | `make technique` | S21 with and without the Le-Ce band-pass section, at tt |
 | `make crossings` | the function and start-up benches at the crossings of the corners, outside CI |
@@ -133,7 +133,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `spice/` | hand SPICE above the leaves (aruwa_core, aruwa) and models of the coils and the bond wire |
 | `benches/` | the benches: trim, sparam, noise and supply run the trim search themselves, the others are decks |
 | `trim/` | the production trim procedure and its ngspice reader |
-| `tests/` | trim tests, their cases in `tests/cases/` and the planted fault in `tests/faults/` |
+| `tests/` | tests of the trim procedure and of the benches' measurements, their cases in `tests/cases/` and the planted faults in `tests/faults/` |
 | `tools/` | the DAC's schematic generator and the crossing corners |
 | `signoff/` | the locked limits and corners, the configuration and the pending list |
 | `doc/` | the design review and the notes on design failures |
