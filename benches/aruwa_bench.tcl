@@ -26,6 +26,14 @@ let gain6_db = db(S_2_1)
 print gain6_db
 }
 
+    # the same from an ac source of 1 V behind 50 ohm into 50 ohm
+    variable gain6_ac {
+option temp=27
+ac lin 1 6e9 6e9
+let gain6_db = db(2*v(p2))
+print gain6_db
+}
+
     # band limits on a 0.1 GHz grid from 0.5 to 12 GHz, so the band edges are points
     variable band_measure {
         {sp lin 116 0.5e9 12e9}
@@ -53,13 +61,6 @@ print gain6_db
         {print idd_ma}
     }
 
-    # the same from an ac source of 1 V behind 50 ohm into 50 ohm
-    variable gain6_ac {
-option temp=27
-ac lin 1 6e9 6e9
-let gain6_db = db(2*v(p2))
-print gain6_db
-}
 }
 
 proc aruwa_bench::corner {name} {
