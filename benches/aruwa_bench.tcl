@@ -60,7 +60,6 @@ print gain6_db
         {let idd_ma = -1e3*idd}
         {print idd_ma}
     }
-
 }
 
 proc aruwa_bench::corner {name} {
