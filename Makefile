@@ -14,7 +14,7 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-xschem/aruwa_dac.sch xschem/aruwa_dac.sym &: tools/gen_dac.tcl
+xschem/aruwa_dac.sch xschem/aruwa_dac.sym &: tools/gen_dac.tcl tools/dac_sizes.tcl
 	tclsh tools/gen_dac.tcl
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym

@@ -1,19 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cell aruwa_dac
 set ports {rfout irep iref trim3 trim2 trim1 trim0 vdd vss}
-set base_units 6
-set bit_units {1 2 4 8}
-
-# device sizes in micrometres
-set unit_finger 0.55
-set unit_fingers 30
-set unit_length 0.13
-set cascode_finger 5.0
-set cascode_fingers 2
-set cascode_length 1.0
-set filter_width 0.5
-set filter_length 19.0
-set decouple_side 20.0
+source [file join $root tools dac_sizes.tcl]
 
 proc um {value} {
     return [format %.6g [expr {$value * 1e-6}]]

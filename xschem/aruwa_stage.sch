@@ -11,8 +11,6 @@ T {fold branch near 0.9 mA, gm2 sets the
 termination of the Le section, bulk on y} 240 80 0 0 0.25 0.25 {}
 T {with pad and M1, about
 0.19 pF at rfin} 560 80 0 0 0.25 0.25 {}
-T {first shunt arm of the
-Le section, 45 fF} 710 80 0 0 0.25 0.25 {}
 T {small shunt at y, peaks
 the fold near 8 GHz} 860 80 0 0 0.25 0.25 {}
 T {gain load 500 ohm, z near
@@ -43,9 +41,6 @@ C {devices/lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=y}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=Cin model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l9 sig_type=std_logic lab=rfin}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 750 0 0 0 {name=Cx model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 750 -30 0 0 {name=l11 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 750 30 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=Ce model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l13 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l14 sig_type=std_logic lab=vss}
