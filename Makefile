@@ -5,8 +5,11 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 SIM := signoff sim signoff/aruwa.toml
+LAYOUTS := aruwa_buffer
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists test check pending crossings s11-single-wire technique clean
+.PHONY: all netlists layout layout-drc test check pending crossings s11-single-wire technique clean
 
 all: netlists
 	$(SIM) function --corner tt
@@ -22,11 +25,28 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) -o build/netlist $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+# magic stops a failed script at its prompt, so a missing GDS is the failure
+build/gds/%.gds: layout/%.tcl tools/add_extblock.py
+	@mkdir -p build/gds
+	@rm -f $@
+	$(MAGIC) $< </dev/null >build/gds/$*.log 2>&1
+	@test -s $@ || { tail -20 build/gds/$*.log; echo "magic wrote no $@"; exit 1; }
+	$(PYTHON_EXE) tools/add_extblock.py $@
+
+layout-drc: layout
+	@for cell in $(LAYOUTS); do \
+	    CELL=$$cell $(MAGIC) tools/magic_drc.tcl </dev/null >build/gds/$$cell.drc.log 2>&1; status=$$?; \
+	    grep "^$$cell:" build/gds/$$cell.drc.log; \
+	    test $$status -eq 0 && grep -q "^$$cell: 0 Magic DRC errors" build/gds/$$cell.drc.log || exit 1; \
+	done
+
 test:
 	tclsh tests/run_trim_tests.tcl
 	tclsh tests/run_bench_tests.tcl
 
-check: netlists test
+check: netlists test layout-drc
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@$(MAKE) --no-print-directory pending
 

@@ -17,7 +17,7 @@ C {devices/iopin.sym} -300 -180 0 0 {name=p3 lab=vb}
 C {devices/iopin.sym} -300 -150 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -300 -120 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X
-as=12.0p ad=11.4p ps=76u pd=71.4u
+as=11.4p ad=12.0p ps=71.4u pd=76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=g}

@@ -1,0 +1,186 @@
+# device sizes (um)
+set m3_w 60
+set m3_l 0.13
+set m3_nf 30
+set cc_side 25.8
+set rb_w 0.5
+set rb_l 19.2
+
+set bus_width 3.0
+set ring 0.6
+
+proc snap {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+proc place {device name x y settings} {
+    box values 0 0 0 0
+    set parameters [sg13g2::${device}_defaults]
+    foreach {key value} $settings {
+        dict set parameters $key $value
+    }
+    magic::gencell sg13g2::$device $name {*}$parameters
+    select cell $name
+    move to [snap $x] [snap $y]
+    select cell $name
+    set bounds [box values]
+    select clear
+    return $bounds
+}
+
+# fingers share drains, gates joined on metal1 above and below
+proc mos {device name x y w l nf} {
+    set finger [expr {double($w) / $nf}]
+    return [place $device $name $x $y \
+        [list w $finger l $l nf $nf conn_gates 1 gate_ring 0 viagate 0]]
+}
+
+# one finger, gate, source and drain shorted under a metal1 plate
+proc dummy {device name x y w l} {
+    set bounds [place $device $name $x $y \
+        [list w $w l $l nf 1 viagate 0 viasrc 0 viadrn 0]]
+    rect m1 {*}$bounds
+    return $bounds
+}
+
+proc stack {from to x1 y1 x2 y2} {
+    for {set level $from} {$level <= $to} {incr level} {
+        rect m$level [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rect via$level $x1 $y1 $x2 $y2
+    }
+}
+
+# diffusion ring with contacts, metal1 left open over the gap in the bottom side
+proc tie_ring {diffusion contact x1 y1 x2 y2 width gap} {
+    set inset 0.15
+    set edge 0.05
+    set a [expr {$x1 + $edge}]
+    set b [expr {$y1 + $edge}]
+    set c [expr {$x2 - $edge}]
+    set d [expr {$y2 - $edge}]
+    rect $diffusion $a $b $c [expr {$y1 + $width}]
+    rect $diffusion $a [expr {$y2 - $width}] $c $d
+    rect $diffusion $a $b [expr {$x1 + $width}] $d
+    rect $diffusion [expr {$x2 - $width}] $b $c $d
+
+    set lanes [list \
+        $x1 [expr {$y2 - $width}] $x2 $y2 \
+        $x1 $y1 [expr {$x1 + $width}] $y2 \
+        [expr {$x2 - $width}] $y1 $x2 $y2]
+    if {[llength $gap] == 2} {
+        lappend lanes $x1 $y1 [lindex $gap 0] [expr {$y1 + $width}] \
+            [lindex $gap 1] $y1 $x2 [expr {$y1 + $width}]
+    } else {
+        lappend lanes $x1 $y1 $x2 [expr {$y1 + $width}]
+    }
+    foreach {a b c d} $lanes {
+        rect m1 $a $b $c $d
+        rect $contact [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+proc finish {cell} {
+    select top cell
+    gds write build/gds/$cell.gds
+    quit -noprompt
+}
+
+load aruwa_buffer
+box 0 0 0 0
+
+# coupling capacitor, top plate on z
+set cc [place cap_cmim Cc 0 0 [list w $cc_side l $cc_side]]
+set cc_top [lindex $cc 3]
+
+# gate bias resistor beside it
+set rb [place rppd Rb [expr {[lindex $cc 2] + 1.5}] 1.0 [list w $rb_w l $rb_l bar 0]]
+set rb_pad_x [expr {[lindex $rb 0] + 1.27}]
+set rb_low [expr {[lindex $rb 1] + 1.17}]
+set rb_high [expr {[lindex $rb 3] - 1.17}]
+
+# follower M3 with a dummy at each end, inside a substrate tie ring
+# the generator's finger pitch is l plus 0.38 um, its end columns 0.3 um wide
+set finger [expr {double($m3_w) / $m3_nf}]
+set pitch [expr {$m3_l + 0.38}]
+set m3_width [expr {$pitch * $m3_nf + 0.3}]
+set dummy_width [expr {$pitch + 0.3}]
+set m3_height [expr {$finger + 0.74}]
+set tap_y [snap [expr {max($cc_top, [lindex $rb 3]) + 1.2}]]
+set block_y [expr {$tap_y + 2.8}]
+
+set source_bottom [expr {$block_y + $ring + 0.4}]
+set source_top [expr {$source_bottom + $bus_width}]
+set m3_y [expr {$source_top + 0.6}]
+set drain_bottom [expr {$m3_y + $m3_height + 0.6}]
+set drain_top [expr {$drain_bottom + $bus_width}]
+set ring_top [expr {$drain_top + 0.4 + $ring}]
+
+set left_dummy 1.2
+set m3_x [expr {$left_dummy + $dummy_width + 0.3}]
+set right_dummy [expr {$m3_x + $m3_width + 0.3}]
+set ring_right [expr {$right_dummy + $dummy_width + 0.6 + $ring}]
+
+mos sg13_lv_nmos M3 $m3_x $m3_y $m3_w $m3_l $m3_nf
+dummy sg13_lv_nmos D1 $left_dummy $m3_y $finger $m3_l
+dummy sg13_lv_nmos D2 $right_dummy $m3_y $finger $m3_l
+
+# gate leaves through a gap in the bottom of the ring
+set gate_left [expr {$m3_x + 0.15}]
+set gate_right [expr {$gate_left + 0.6}]
+tie_ring psd psc 0 $block_y $ring_right $ring_top $ring \
+    [list [expr {$gate_left - 0.4}] [expr {$gate_right + 0.4}]]
+rect m1 [expr {$ring / 2}] [expr {$m3_y + 0.8}] $left_dummy [expr {$m3_y + 1.4}]
+rect m1 [expr {$right_dummy + $dummy_width}] [expr {$m3_y + 0.8}] [expr {$ring_right - $ring / 2}] [expr {$m3_y + 1.4}]
+
+# drains up to vdd, sources down to rfout
+rect m2 $m3_x $source_bottom [expr {$m3_x + $m3_width}] $source_top
+rect m2 $m3_x $drain_bottom [expr {$m3_x + $m3_width}] $drain_top
+for {set i 0} {$i <= $m3_nf} {incr i} {
+    set x [expr {$m3_x + $pitch * $i + 0.05}]
+    if {$i % 2 == 0} {
+        rect m2 $x [expr {$m3_y + 0.4}] [expr {$x + 0.2}] $drain_bottom
+    } else {
+        rect m2 $x $source_top [expr {$x + 0.2}] [expr {$m3_y + $finger + 0.34}]
+    }
+}
+
+# net g: gate, Cc bottom plate and Rb
+rect m1 $gate_left $tap_y $gate_right [expr {$m3_y + 0.23}]
+stack 1 5 $gate_left $tap_y $gate_right [expr {$tap_y + 1.0}]
+rect m5 $gate_left [expr {$cc_top - 0.6}] $gate_right $tap_y
+rect m2 $gate_left $tap_y [expr {$rb_pad_x + 0.3}] [expr {$tap_y + 1.0}]
+rect m2 [expr {$rb_pad_x - 0.3}] $rb_high [expr {$rb_pad_x + 0.3}] [expr {$tap_y + 1.0}]
+
+# rb guard ring to the tie ring
+set rb_ring_x [expr {[lindex $rb 2] - 0.68}]
+rect m1 $rb_ring_x [expr {[lindex $rb 3] - 0.68}] [expr {$rb_ring_x + 0.3}] [expr {$block_y + $ring}]
+
+# ports
+set right [expr {max($ring_right, [lindex $rb 2])}]
+rect m2 [expr {$m3_x + $m3_width}] $source_bottom $right $source_top
+pin rfout m2 [expr {$right - 0.5}] $source_bottom $right $source_top
+rect m2 $m3_x $drain_top [expr {$m3_x + $m3_width}] $ring_top
+pin vdd m2 $m3_x [expr {$ring_top - 0.5}] [expr {$m3_x + $m3_width}] $ring_top
+pin vss m1 0 [expr {$block_y + 1.0}] $ring [expr {$block_y + 2.0}]
+rect m2 [expr {$rb_pad_x - 0.3}] 0 [expr {$rb_pad_x + 0.3}] $rb_low
+pin vb m2 [expr {$rb_pad_x - 0.3}] 0 [expr {$rb_pad_x + 0.3}] 0.5
+set z_y [expr {[lindex $cc 1] + ([lindex $cc 3] - [lindex $cc 1]) / 2}]
+rect m6 0 [expr {$z_y - 1.0}] 1.0 [expr {$z_y + 1.0}]
+pin z m6 0 [expr {$z_y - 1.0}] 0.5 [expr {$z_y + 1.0}]
+
+finish aruwa_buffer
