@@ -25,7 +25,7 @@ C {devices/iopin.sym} -300 -120 0 0 {name=p5 lab=vg1}
 C {devices/iopin.sym} -300 -90 0 0 {name=p6 lab=vg2}
 C {devices/iopin.sym} -300 -60 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X
-as=15.8p ad=15.2p ps=99.8u pd=95.2u
+as=15.2p ad=15.8p ps=95.2u pd=99.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vg1}
@@ -41,15 +41,15 @@ C {devices/lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=y}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=Cin model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l9 sig_type=std_logic lab=rfin}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=Ce model=cap_cmim w=1.83e-6 l=1.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=Ce model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l13 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1050 0 0 0 {name=RL w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1050 -30 0 0 {name=l15 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 1050 30 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cg1 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cg1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l17 sig_type=std_logic lab=vg1}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1350 0 0 0 {name=Cg2 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1350 0 0 0 {name=Cg2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1350 -30 0 0 {name=l19 sig_type=std_logic lab=vg2}
 C {devices/lab_pin.sym} 1350 30 0 0 {name=l20 sig_type=std_logic lab=vss}

@@ -1,0 +1,287 @@
+# device sizes (um)
+set m1_w 80
+set m1_l 0.13
+set m1_nf 40
+set m2_w 40
+set m2_l 0.13
+set m2_nf 20
+set cin_side 6.3
+set ce_side 2.0
+set rl_w 2
+set rl_l 3.6
+set cg_side 25.8
+set cg_columns 2
+set cg_rows 2
+
+set bus_width 4.0
+set ring 0.6
+
+proc snap {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+proc place {device name x y settings} {
+    box values 0 0 0 0
+    set parameters [sg13g2::${device}_defaults]
+    foreach {key value} $settings {
+        dict set parameters $key $value
+    }
+    magic::gencell sg13g2::$device $name {*}$parameters
+    select cell $name
+    move to [snap $x] [snap $y]
+    select cell $name
+    set bounds [box values]
+    select clear
+    return $bounds
+}
+
+# fingers share drains, gates joined on metal1 above and below. x is the
+# left edge of the diffusion, which the pmos generator insets by its well.
+proc mos {device name x y w l nf} {
+    set finger [expr {double($w) / $nf}]
+    set well [expr {$device eq "sg13_lv_pmos" ? 0.31 : 0}]
+    return [place $device $name [expr {$x - $well}] $y \
+        [list w $finger l $l nf $nf conn_gates 1 gate_ring 0 viagate 0]]
+}
+
+# one finger, gate, source and drain shorted under a metal1 plate
+proc dummy {device name x y w l} {
+    set well [expr {$device eq "sg13_lv_pmos" ? 0.31 : 0}]
+    place $device $name [expr {$x - $well}] $y \
+        [list w $w l $l nf 1 viagate 0 viasrc 0 viadrn 0]
+    rect m1 $x $y [expr {$x + $l + 0.68}] [expr {$y + $w + 0.74}]
+}
+
+# the top metals need 0.32 um or more around their vias
+proc stack {from to x1 y1 x2 y2} {
+    for {set level $from} {$level <= $to} {incr level} {
+        set grow [expr {$level >= 6 ? 0.5 : 0.05}]
+        rect m$level [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rect via$level $x1 $y1 $x2 $y2
+    }
+}
+
+# diffusion ring with contacts, metal1 left open over the gap in the bottom side
+proc tie_ring {diffusion contact x1 y1 x2 y2 width gap} {
+    set inset 0.15
+    set edge 0.05
+    set a [expr {$x1 + $edge}]
+    set b [expr {$y1 + $edge}]
+    set c [expr {$x2 - $edge}]
+    set d [expr {$y2 - $edge}]
+    rect $diffusion $a $b $c [expr {$y1 + $width}]
+    rect $diffusion $a [expr {$y2 - $width}] $c $d
+    rect $diffusion $a $b [expr {$x1 + $width}] $d
+    rect $diffusion [expr {$x2 - $width}] $b $c $d
+
+    set lanes [list \
+        $x1 [expr {$y2 - $width}] $x2 $y2 \
+        $x1 $y1 [expr {$x1 + $width}] $y2 \
+        [expr {$x2 - $width}] $y1 $x2 $y2]
+    if {[llength $gap] == 2} {
+        lappend lanes $x1 $y1 [lindex $gap 0] [expr {$y1 + $width}] \
+            [lindex $gap 1] $y1 $x2 [expr {$y1 + $width}]
+    } else {
+        lappend lanes $x1 $y1 $x2 [expr {$y1 + $width}]
+    }
+    foreach {a b c d} $lanes {
+        rect m1 $a $b $c $d
+        rect $contact [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+proc finish {cell} {
+    select top cell
+    gds write build/gds/$cell.gds
+    quit -noprompt
+}
+
+# a multi-finger device with a dummy at each end, its buses and its tie
+# ring. the even columns go to the upper bus and the odd ones to the lower,
+# and the gate leaves through a gap in the bottom of the ring. a pmos sits
+# in an n-well with an n-tap ring, inside a substrate tie ring of its own.
+proc block {device name x y w l nf} {
+    global ring bus_width
+    set finger [expr {double($w) / $nf}]
+    set pitch [expr {$l + 0.38}]
+    set width [expr {$pitch * $nf + 0.3}]
+    set height [expr {$finger + 0.74}]
+    set dummy_width [expr {$pitch + 0.3}]
+    set pmos [expr {$device eq "sg13_lv_pmos"}]
+    set well_gap [expr {$pmos ? $ring + 1.5 : 0}]
+
+    set x0 [expr {$x + $well_gap}]
+    set y0 [expr {$y + $well_gap}]
+    set low_bottom [expr {$y0 + $ring + 0.4}]
+    set low_top [expr {$low_bottom + $bus_width}]
+    set device_y [expr {$low_top + 0.6}]
+    set high_bottom [expr {$device_y + $height + 0.6}]
+    set high_top [expr {$high_bottom + $bus_width}]
+    set ring_top [expr {$high_top + 0.4 + $ring}]
+    set left_dummy [expr {$x0 + $ring + 0.6}]
+    set device_x [expr {$left_dummy + $dummy_width + 0.3}]
+    set right_dummy [expr {$device_x + $width + 0.3}]
+    set ring_right [expr {$right_dummy + $dummy_width + 0.6 + $ring}]
+
+    mos $device $name $device_x $device_y $w $l $nf
+    dummy $device ${name}_dummy_left $left_dummy $device_y $finger $l
+    dummy $device ${name}_dummy_right $right_dummy $device_y $finger $l
+
+    set gate_left [expr {$device_x + 0.15}]
+    set gate_right [expr {$gate_left + 0.6}]
+    set gap [list [expr {$gate_left - 0.4}] [expr {$gate_right + 0.4}]]
+    set outer_right [expr {$ring_right + $well_gap}]
+    set outer_top [expr {$ring_top + $well_gap}]
+    if {$pmos} {
+        tie_ring nsd nsc $x0 $y0 $ring_right $ring_top $ring $gap
+        rect nwell [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$ring_right + 0.5}] [expr {$ring_top + 0.5}]
+    }
+    tie_ring psd psc $x $y $outer_right $outer_top $ring $gap
+
+    set link_bottom [expr {$device_y + 0.8}]
+    set link_top [expr {$device_y + 1.4}]
+    rect m1 [expr {$x0 + $ring / 2}] $link_bottom $left_dummy $link_top
+    rect m1 [expr {$right_dummy + $dummy_width}] $link_bottom [expr {$ring_right - $ring / 2}] $link_top
+
+    rect m2 $device_x $low_bottom [expr {$device_x + $width}] $low_top
+    rect m2 $device_x $high_bottom [expr {$device_x + $width}] $high_top
+    for {set i 0} {$i <= $nf} {incr i} {
+        set column [expr {$device_x + $pitch * $i + 0.05}]
+        if {$i % 2 == 0} {
+            rect m2 $column [expr {$device_y + 0.4}] [expr {$column + 0.2}] $high_bottom
+        } else {
+            rect m2 $column $low_top [expr {$column + 0.2}] [expr {$device_y + $finger + 0.34}]
+        }
+    }
+    rect m1 $gate_left $y $gate_right [expr {$device_y + 0.23}]
+
+    return [dict create left $x bottom $y right $outer_right top $outer_top \
+        inner_right $ring_right inner_top $ring_top \
+        device_left $device_x device_right [expr {$device_x + $width}] \
+        gate_left $gate_left gate_right $gate_right \
+        low_bottom $low_bottom low_top $low_top \
+        high_bottom $high_bottom high_top $high_top]
+}
+
+# the generator joins the plates of each column of a bank through narrow
+# tabs, so the columns are joined here: bottom plates across the gap, top
+# plates by a bar above the bank, far enough up to leave no notch
+proc bank {name x y side columns rows} {
+    set bounds [place cap_cmim $name $x $y [list w $side l $side nx $columns ny $rows]]
+    lassign $bounds x0 y0 x1 y1
+    set pitch [expr {$side + 1.8}]
+    for {set column 0} {$column < $columns} {incr column} {
+        set edge [expr {$x0 + $column * $pitch}]
+        if {$column > 0} {
+            rect m5 [expr {$edge - 0.6}] $y0 $edge $y1
+        }
+        set middle [expr {$edge + ($side + 1.2) / 2}]
+        rect m6 [expr {$middle - 0.82}] [expr {$y1 - 0.3}] [expr {$middle + 0.82}] [expr {$y1 + 0.6}]
+    }
+    rect m6 [expr {$x0 + 0.8}] [expr {$y1 + 0.6}] [expr {$x1 - 0.8}] [expr {$y1 + 2.4}]
+    return $bounds
+}
+
+load aruwa_stage
+box 0 0 0 0
+
+# gate bypass banks along the bottom
+set cg1 [bank Cg1 0 0 $cg_side $cg_columns $cg_rows]
+set cg2 [bank Cg2 [expr {[lindex $cg1 2] + 2.0}] 0 $cg_side $cg_columns $cg_rows]
+rect m5 [expr {[lindex $cg1 2] - 1.0}] [expr {[lindex $cg1 1] + 2.0}] [expr {[lindex $cg2 0] + 1.0}] [expr {[lindex $cg1 3] - 2.0}]
+set caps_top [expr {max([lindex $cg1 3], [lindex $cg2 3])}]
+set channel [expr {$caps_top + 1.2}]
+set row [expr {$caps_top + 4.6}]
+
+# input device M1 above Cg1
+set m1 [block sg13_lv_nmos M1 0 $row $m1_w $m1_l $m1_nf]
+set gate [dict get $m1 gate_left]
+stack 1 6 $gate $channel [expr {$gate + 2.0}] [expr {$channel + 2.0}]
+rect m1 $gate $channel [expr {$gate + 0.6}] $row
+set tie [expr {[dict get $m1 right] - 2.0}]
+rect m1 $tie $channel [expr {$tie + 1.0}] [expr {$row + $ring}]
+stack 1 5 $tie $channel [expr {$tie + 1.0}] [expr {$channel + 2.0}]
+rect m5 $tie [expr {$caps_top - 0.5}] [expr {$tie + 1.0}] $channel
+
+# Cin beside it, fed from the source bus
+set cin [place cap_cmim Cin [expr {[dict get $m1 right] + 3.2}] $row [list w $cin_side l $cin_side]]
+set feed [expr {[dict get $m1 right] + 0.8}]
+set low_bottom [dict get $m1 low_bottom]
+set low_top [dict get $m1 low_top]
+rect m2 0 $low_bottom $feed $low_top
+stack 2 6 $feed $low_bottom [expr {$feed + 1.2}] $low_top
+rect m6 $feed [expr {$low_bottom - 0.5}] [expr {[lindex $cin 0] + 1.5}] [expr {$low_top + 0.5}]
+rect m5 [expr {[lindex $cin 0] + 1.0}] [expr {$caps_top - 0.5}] [expr {[lindex $cin 0] + 3.0}] [expr {[lindex $cin 1] + 0.6}]
+
+# fold device M2 above Cg2
+set m2 [block sg13_lv_pmos M2 [expr {[lindex $cg2 0] + 1.0}] $row $m2_w $m2_l $m2_nf]
+set gate [dict get $m2 gate_left]
+stack 1 6 $gate $channel [expr {$gate + 2.0}] [expr {$channel + 2.0}]
+rect m1 $gate $channel [expr {$gate + 0.6}] $row
+set tie [expr {[dict get $m2 right] - 2.0}]
+rect m1 $tie $channel [expr {$tie + 1.0}] [expr {$row + $ring}]
+stack 1 5 $tie $channel [expr {$tie + 1.0}] [expr {$channel + 2.0}]
+rect m5 $tie [expr {$caps_top - 0.5}] [expr {$tie + 1.0}] $channel
+
+# source bus of M2 on its n-tap ring, which is its bulk
+set high_top [dict get $m2 high_top]
+set well_ring [expr {[dict get $m2 inner_top] - $ring}]
+rect m2 [dict get $m2 device_left] $high_top [dict get $m2 device_right] [dict get $m2 inner_top]
+rect via1 [dict get $m2 device_left] [expr {$well_ring + 0.15}] [dict get $m2 device_right] [expr {$well_ring + 0.45}]
+
+# Ce on y, beside the top of M2
+set y_left [expr {([dict get $m2 device_left] + [dict get $m2 device_right]) / 2 - 2.0}]
+set y_bottom [dict get $m2 high_bottom]
+stack 2 7 $y_left $y_bottom [expr {$y_left + 4.0}] $high_top
+set ce [place cap_cmim Ce [expr {[dict get $m2 right] + 1.5}] [expr {$high_top - $ce_side - 1.2}] [list w $ce_side l $ce_side]]
+set ce_middle [expr {([lindex $ce 1] + [lindex $ce 3]) / 2}]
+rect m6 $y_left [expr {$ce_middle - 0.82}] [expr {([lindex $ce 0] + [lindex $ce 2]) / 2}] [expr {$ce_middle + 0.82}]
+set strap [expr {[lindex $ce 0] + 0.2}]
+rect m5 $strap [expr {$caps_top - 0.5}] [expr {$strap + 1.0}] [expr {[lindex $ce 1] + 0.6}]
+
+# load RL from z to vss
+set rl [place rppd RL [expr {[lindex $ce 0] + 3.0}] $row [list w $rl_w l $rl_l bar 0]]
+lassign $rl rl_left rl_bottom rl_right rl_top
+set rl_x [expr {$rl_left + 1.02 + $rl_w / 2.0}]
+set z_bottom [dict get $m2 low_bottom]
+set z_top [dict get $m2 low_top]
+rect m2 [dict get $m2 device_right] $z_bottom [expr {$rl_x + 0.5}] $z_top
+rect m2 [expr {$rl_x - 0.5}] $z_bottom [expr {$rl_x + 0.5}] [expr {$rl_top - 0.95}]
+rect m1 [expr {$rl_x - 0.6}] [expr {$rl_bottom + 0.45}] [expr {$rl_x + 0.6}] [expr {$rl_bottom + 1.3}]
+rect m1 [expr {[dict get $m2 right] - $ring / 2}] [expr {$row + 0.2}] [expr {$rl_left + 0.6}] [expr {$row + 0.65}]
+
+# ports
+set top [expr {max([dict get $m1 top], [dict get $m2 top], $rl_top) + 1.0}]
+set right [expr {max([lindex $cg2 2], $rl_right)}]
+set x_left [expr {([dict get $m1 device_left] + [dict get $m1 device_right]) / 2 - 2.0}]
+stack 2 7 $x_left [dict get $m1 high_bottom] [expr {$x_left + 4.0}] [dict get $m1 high_top]
+rect m7 $x_left [dict get $m1 high_bottom] [expr {$x_left + 4.0}] $top
+pin x m7 $x_left [expr {$top - 1.0}] [expr {$x_left + 4.0}] $top
+rect m7 $y_left $y_bottom [expr {$y_left + 4.0}] $top
+pin y m7 $y_left [expr {$top - 1.0}] [expr {$y_left + 4.0}] $top
+rect m2 [expr {$rl_x - 0.5}] [expr {$rl_top - 1.5}] [expr {$rl_x + 0.5}] $top
+pin z m2 [expr {$rl_x - 0.5}] [expr {$top - 0.5}] [expr {$rl_x + 0.5}] $top
+pin rfin m2 0 $low_bottom 0.5 $low_top
+set middle [expr {[lindex $cg1 1] + 0.9 + $cg_side / 2}]
+rect m6 0 [expr {$middle - 1.0}] 1.8 [expr {$middle + 1.0}]
+pin vg1 m6 0 [expr {$middle - 1.0}] 0.5 [expr {$middle + 1.0}]
+rect m6 [expr {[lindex $cg2 2] - 1.8}] [expr {$middle - 1.0}] $right [expr {$middle + 1.0}]
+pin vg2 m6 [expr {$right - 0.5}] [expr {$middle - 1.0}] $right [expr {$middle + 1.0}]
+pin vss m5 2.0 0 6.0 0.5
+
+finish aruwa_stage
