@@ -271,9 +271,9 @@ set right [expr {max([lindex $cg2 2], $rl_right)}]
 set x_left [expr {([dict get $m1 device_left] + [dict get $m1 device_right]) / 2 - 2.0}]
 stack 2 7 $x_left [dict get $m1 high_bottom] [expr {$x_left + 4.0}] [dict get $m1 high_top]
 rect m7 $x_left [dict get $m1 high_bottom] [expr {$x_left + 4.0}] $top
-pin x m7 $x_left [expr {$top - 1.0}] [expr {$x_left + 4.0}] $top
+pin x m7 $x_left [expr {$top - 0.5}] [expr {$x_left + 4.0}] $top
 rect m7 $y_left $y_bottom [expr {$y_left + 4.0}] $top
-pin y m7 $y_left [expr {$top - 1.0}] [expr {$y_left + 4.0}] $top
+pin y m7 $y_left [expr {$top - 0.5}] [expr {$y_left + 4.0}] $top
 rect m2 [expr {$rl_x - 0.5}] [expr {$rl_top - 1.5}] [expr {$rl_x + 0.5}] $top
 pin z m2 [expr {$rl_x - 0.5}] [expr {$top - 0.5}] [expr {$rl_x + 0.5}] $top
 pin rfin m2 0 $low_bottom 0.5 $low_top

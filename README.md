@@ -108,17 +108,50 @@ are in `tools/crossings.toml`. Every row held in the last run:
 | vdd | supply | 1.08 to 1.32 V | |
 | vss | ground | 0 V | substrate |
 
+## Layout
+
+aruwa_stage and aruwa_buffer are drawn by Magic scripts in `layout/`, which place the kit's own device
+generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd) and wire them with plain paint and vias. Every
+device size is a variable at the top of its script. M1, M2 and M3 have 2 um fingers and a shorted dummy
+finger at each end, and sit inside substrate tie rings. M2 has its own n-well with an n-tap ring on y, its
+bulk. The wide buses of M1 and M2 are 4 um of Metal2, those of M3 3 um. The coil terminals x and y are on
+TopMetal2, and every port is labelled on metal at the cell edge.
+
+| cell | size | area | Magic DRC | KLayout DRC | LVS |
+|---|---|---|---|---|---|
+| aruwa_stage | 111.2 x 78.9 um | 8778 um2 | 0 errors | 0 errors | match |
+| aruwa_buffer | 31.0 x 42.9 um | 1333 um2 | 0 errors | 0 errors | match |
+
+The figures are from `make layout-drc` and `signoff run` on `signoff/aruwa_stage.toml` and
+`signoff/aruwa_buffer.toml`. The MOS junction areas and perimeters in both schematics are those of the
+extracted layout.
+
+The cap_cmim generator draws sides of 2 to 30 um only. Cg1 and Cg2 are therefore each an array of four
+25.8 um units, written as m=4 in the schematic, which gives 4.010 pF in ngspice at typical against 4.002 pF
+for one 51.6 um plate. Ce is the smallest unit, 2 um square (6.32 fF in place of 5.32 fF for a 1.83 um
+side). With both changes `signoff sim signoff/aruwa.toml sparam --corner tt` read S21 of 9.483, 8.945 and
+8.281 dB at 3.1, 6 and 8 GHz, against 9.471, 8.943 and 8.281 dB with one 51.6 um plate and a 1.83 um Ce.
+
+Magic's IHP output leaves EXTBlock off every rppd, so `tools/add_extblock.py` adds it to the GDS after
+Magic has written it. Without it the kit's extraction finds no resistor.
+
+Each cell's configuration of kind analog holds its area row only. `signoff run` passes drc, lvs, pex and
+the area row, but reports its spec check as an error ("no binding row is measured by a bench"), so both
+configurations end in `SIGNOFF FAIL`. `signoff/aruwa.toml` does not yet simulate either extraction.
+
 ## Build and test
 
-The project needs ngspice, xschem, tclsh, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the
-sign-off command of this machine image. `signoff` judges every row of the specification at every corner.
+The project needs ngspice, xschem, tclsh, Magic, Python with KLayout's module (`$PYTHON_EXE`), the IHP
+SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine image. `signoff` judges every row of the specification at every corner.
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, which lists every figure not met yet and every part not built yet.
 
 | command | what it does |
 |---|---|
 | `make` | netlists the leaf cells from xschem and runs the function and sparam benches at tt |
-| `make check` | the test command: the trim and bench measurement tests, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | writes the GDS of each drawn cell from its Magic script into `build/gds/` |
+| `make layout-drc` | Magic's DRC on each GDS, which fails on any error |
+| `make check` | the test command: the trim and bench measurement tests, the layouts and their Magic DRC, then `signoff run` on every configuration in `signoff/` |
 | `make s11-single-wire` | S11 with one 1 nH bond wire in place of the double bond, at tt |
 | `make technique` | S21 with and without the Le-Ce band-pass section, at tt |
 | `make crossings` | the function and start-up benches at the crossings of the corners, outside CI |
@@ -134,6 +167,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `benches/` | the benches: trim, sparam, noise and supply run the trim search themselves, the others are decks |
 | `trim/` | the production trim procedure and its ngspice reader |
 | `tests/` | tests of the trim procedure and of the benches' measurements, their cases in `tests/cases/` and the planted faults in `tests/faults/` |
-| `tools/` | the DAC's schematic generator and the crossing corners |
+| `layout/` | the Magic scripts of aruwa_stage and aruwa_buffer |
+| `tools/` | the DAC's schematic generator, the crossing corners, Magic's DRC run and the EXTBlock fix-up of the GDS |
 | `signoff/` | the locked limits and corners, the configuration and the pending list |
 | `doc/` | the design review and the notes on design failures |
