@@ -1,12 +1,14 @@
 export PDK ?= ihp-sg13g2
 HOME := $(or $(HOME),/tmp)
 CELLS := aruwa_stage aruwa_buffer aruwa_dac aruwa_bias
+LAYOUT_CELLS := aruwa_stage aruwa_buffer aruwa_dac
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 SIM := signoff sim signoff/aruwa.toml
+PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists test check pending crossings s11-single-wire technique clean
+.PHONY: all netlists test check pending crossings s11-single-wire technique rules layout-png clean
 
 all: netlists
 	$(SIM) function --corner tt
@@ -25,6 +27,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 test:
 	tclsh tests/run_trim_tests.tcl
 	tclsh tests/run_bench_tests.tcl
+	$(PYTHON) tests/run_rule_tests.py
 
 check: netlists test
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
@@ -49,6 +52,14 @@ s11-single-wire: netlists
 technique: netlists
 	$(SIM) sparam --corner tt
 	$(SIM) sparam_without_le --corner tt
+
+rules: $(LAYOUT_CELLS:%=build/gds/%.gds)
+	$(PYTHON) tools/rule_check.py $^
+
+layout-png: $(LAYOUT_CELLS:%=doc/layout/%.png)
+
+doc/layout/%.png: build/gds/%.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py $< $@
 
 clean:
 	rm -rf build

@@ -108,17 +108,52 @@ are in `tools/crossings.toml`. Every row held in the last run:
 | vdd | supply | 1.08 to 1.32 V | |
 | vss | ground | 0 V | substrate |
 
+## Layout rule script
+
+`tools/rule_check.py` measures two of the kit's rules on every drawn cell, beside the DRC of Magic and of
+signoff, and `make rules` runs it on `build/gds/CELL.gds` of aruwa_stage, aruwa_buffer and aruwa_dac. It
+reads the layer numbers from the kit's KLayout layer properties and derives its layers as the kit's KLayout
+deck does. N+ active is Activ outside pSD and the nSD block, the p-well is the cell outside NWell, the PWell
+block and the edge of DigiSub, and a substrate tie is Activ under pSD in the p-well.
+
+| rule | layer | least space | beside a line wider than | over a run above |
+|---|---|---|---|---|
+| M1.e | Metal1 | 0.22 um | 0.3 um | 1 um |
+| Mn.e | Metal2 to Metal5 | 0.24 um | 0.39 um | 1 um |
+| M1.f, Mn.f | Metal1 to Metal5 | 0.6 um | 10 um | 10 um |
+| TM2.bR | TopMetal2 | 5 um | 5 um (IND excluded) | 50 um |
+
+LU.b requires every part of an N+ area in the p-well to lie within 20 um of a substrate tie. The kit's deck
+flags only an N+ area that no tie reaches at all, so the script is the stricter of the two there, and it
+grows the ties by a 128-sided disc rather than by repeated octagon sizing. The spacing is measured along the
+parallel run without KLayout's shielding, and a pair with metal between its edges is dropped instead. With
+shielding, the wide line's own metal hides a wide neighbour, and two wide Metal1 lines 0.21 um apart read as
+clean (case m1_both_wide).
+
+The script prints each rule's violation count and worst place for every cell. It exits with 1 on a
+violation and with 2 on a file that it cannot judge: a missing, empty or unreadable file, anything but one
+top cell with shapes, or shapes on a layer that the kit's layer properties do not name. The last guards
+against a GDS of another layer set, whose metal would otherwise read as empty and pass.
+`tests/run_rule_tests.py` draws the cases of `tests/cases/rule_cases.txt` just inside and just outside every
+bound and checks those failures.
+
+`make layout-png` writes `doc/layout/CELL.png` of each drawn cell with `tools/layout_png.py`, about 800 px on
+the long side in the kit's layer colours, captioned with its source and the cell's size.
+
 ## Build and test
 
-The project needs ngspice, xschem, tclsh, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the
-sign-off command of this machine image. `signoff` judges every row of the specification at every corner.
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending`, which lists every figure not met yet and every part not built yet.
+The project needs ngspice, xschem, tclsh, a Python with KLayout's module in `$PYTHON_EXE`, the IHP SG13G2 PDK
+under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine image. `signoff` judges every row of
+the specification at every corner. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed stands in `signoff/pending`, which lists every figure not met yet and every part
+not built yet.
 
 | command | what it does |
 |---|---|
 | `make` | netlists the leaf cells from xschem and runs the function and sparam benches at tt |
-| `make check` | the test command: the trim and bench measurement tests, then `signoff run` on every configuration in `signoff/` |
+| `make check` | the test command: the trim, bench measurement and rule script tests, then `signoff run` on every configuration in `signoff/` |
+| `make rules` | the project's own LU.b and wide-metal spacing script on every drawn cell's GDS |
+| `make layout-png` | a picture of every drawn cell in `doc/layout/` |
 | `make s11-single-wire` | S11 with one 1 nH bond wire in place of the double bond, at tt |
 | `make technique` | S21 with and without the Le-Ce band-pass section, at tt |
 | `make crossings` | the function and start-up benches at the crossings of the corners, outside CI |
@@ -133,7 +168,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 | `spice/` | hand SPICE above the leaves (aruwa_core, aruwa) and models of the coils and the bond wire |
 | `benches/` | the benches: trim, sparam, noise and supply run the trim search themselves, the others are decks |
 | `trim/` | the production trim procedure and its ngspice reader |
-| `tests/` | tests of the trim procedure and of the benches' measurements, their cases in `tests/cases/` and the planted faults in `tests/faults/` |
-| `tools/` | the DAC's schematic generator and the crossing corners |
+| `tests/` | tests of the trim procedure, of the benches' measurements and of the layout rule script, their cases in `tests/cases/` and the planted faults in `tests/faults/` |
+| `tools/` | the DAC's schematic generator, the crossing corners, the layout rule script and the layout picture writer |
 | `signoff/` | the locked limits and corners, the configuration and the pending list |
 | `doc/` | the design review and the notes on design failures |
