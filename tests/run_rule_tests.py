@@ -152,6 +152,15 @@ def empty_top_cell():
     unjudged(path, "holds no shapes")
 
 
+def labels_only():
+    path = os.path.join(scratch, "labels_only.gds")
+    layout = db.Layout()
+    cell = layout.create_cell("labels_only")
+    cell.shapes(layout.layer(*layers["Metal1.text"])).insert(db.DText("vdd", db.DTrans(db.DVector(1.0, 1.0))))
+    layout.write(path)
+    unjudged(path, "holds no shapes")
+
+
 def two_top_cells():
     path = os.path.join(scratch, "two_tops.gds")
     write_layout(path, {"first": [(layer_of("Metal1"), (0, 0, 1, 1))],
@@ -229,6 +238,7 @@ check("truncated GDS", truncated_gds)
 check("empty file", empty_file)
 check("GDS without a top cell", no_top_cell)
 check("top cell without shapes", empty_top_cell)
+check("top cell with labels only", labels_only)
 check("two top cells", two_top_cells)
 check("shapes on a layer the kit does not name", unnamed_layer)
 check("kit layer map missing", wrong_kit)

@@ -77,7 +77,7 @@ def read_top(path, known):
     if len(tops) != 1:
         raise InputError(f"{len(tops)} top cells, one expected")
     top = tops[0]
-    if top.bbox().empty():
+    if all(db.Region(top.begin_shapes_rec(index)).count() == 0 for index in layout.layer_indexes()):
         raise InputError(f"top cell {top.name} holds no shapes")
 
     # a layer that the kit does not name points at another layer set, whose metal would read as empty
