@@ -5,11 +5,11 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 SIM := signoff sim signoff/aruwa.toml
-LAYOUTS := aruwa_buffer aruwa_stage
+LAYOUT_CELLS := aruwa_stage aruwa_buffer
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= python3
+PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout layout-drc test check pending crossings s11-single-wire technique clean
+.PHONY: all netlists layout layout-drc rules layout-png test check pending crossings s11-single-wire technique clean
 
 all: netlists
 	$(SIM) function --corner tt
@@ -25,7 +25,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) -o build/netlist $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-layout: $(LAYOUTS:%=build/gds/%.gds)
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 # magic stops a failed script at its prompt, so a missing GDS is the failure
 build/gds/%.gds: layout/%.tcl tools/add_extblock.py
@@ -33,10 +33,10 @@ build/gds/%.gds: layout/%.tcl tools/add_extblock.py
 	@rm -f $@
 	$(MAGIC) $< </dev/null >build/gds/$*.log 2>&1
 	@test -s $@ || { tail -20 build/gds/$*.log; echo "magic wrote no $@"; exit 1; }
-	$(PYTHON_EXE) tools/add_extblock.py $@
+	$(PYTHON) tools/add_extblock.py $@
 
 layout-drc: layout
-	@for cell in $(LAYOUTS); do \
+	@for cell in $(LAYOUT_CELLS); do \
 	    CELL=$$cell $(MAGIC) tools/magic_drc.tcl </dev/null >build/gds/$$cell.drc.log 2>&1; status=$$?; \
 	    grep "^$$cell:" build/gds/$$cell.drc.log; \
 	    test $$status -eq 0 && grep -q "^$$cell: 0 Magic DRC errors" build/gds/$$cell.drc.log || exit 1; \
@@ -45,8 +45,9 @@ layout-drc: layout
 test:
 	tclsh tests/run_trim_tests.tcl
 	tclsh tests/run_bench_tests.tcl
+	$(PYTHON) tests/run_rule_tests.py
 
-check: netlists test layout-drc
+check: netlists test layout-drc rules
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@$(MAKE) --no-print-directory pending
 
@@ -72,3 +73,11 @@ technique: netlists
 
 clean:
 	rm -rf build
+
+rules: $(LAYOUT_CELLS:%=build/gds/%.gds)
+	$(PYTHON) tools/rule_check.py $^
+
+layout-png: $(LAYOUT_CELLS:%=doc/layout/%.png)
+
+doc/layout/%.png: build/gds/%.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py $< $@
