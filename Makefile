@@ -17,8 +17,11 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-xschem/aruwa_dac.sch xschem/aruwa_dac.sym &: tools/gen_dac.tcl tools/dac_sizes.tcl
+xschem/aruwa_dac.sch xschem/aruwa_dac.sym &: tools/gen_dac.tcl tools/dac_sizes.tcl tools/xschem_writer.tcl
 	tclsh tools/gen_dac.tcl
+
+xschem/aruwa_bias.sch xschem/aruwa_bias.sym &: tools/gen_bias.tcl tools/xschem_writer.tcl
+	tclsh tools/gen_bias.tcl
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem

@@ -3,20 +3,8 @@ source [file join [file dirname [file normalize [info script]]] .. trim aruwa_tr
 namespace eval aruwa_bench {
     variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
 
-    variable sparam_ports {
-v1 p1 0 dc 0 ac 1 portnum 1 z0 50
-cblock1 p1 pin 20p
-cblock2 rfout p2 20p
-v2 p2 0 dc 0 ac 0 portnum 2 z0 50
-}
-
-    variable noise_ports {
-vsource ps 0 dc 0 ac 1
-rsource ps p1 50 noisy=0
-cblock1 p1 pin 20p
-cblock2 rfout p2 20p
-rload p2 0 50 noisy=0
-}
+    variable sparam_ports ".include [file join $root benches ports_sparam.spice]"
+    variable noise_ports ".include [file join $root benches ports_noise.spice]"
 
     # s21 at 6 GHz as the tester reads it, at the search's 27 C
     variable gain6_sparam {

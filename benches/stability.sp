@@ -4,10 +4,7 @@ aruwa stability bench
 .include spice/aruwa.spice
 .include benches/fixture.spice
 
-v1 p1 0 dc 0 ac 1 portnum 1 z0 50
-cblock1 p1 pin 20p
-cblock2 rfout p2 20p
-v2 p2 0 dc 0 ac 0 portnum 2 z0 50
+.include benches/ports_sparam.spice
 
 .control
 set num_threads=1

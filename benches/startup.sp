@@ -5,13 +5,13 @@ aruwa startup bench
 .include benches/fixture.spice
 
 rsource p1 0 50
-cblock1 p1 pin 20p
-cblock2 rfout p2 20p
+cblock1 p1 pin 1n
+cblock2 rfout p2 1n
 rload p2 0 50
 
 .control
 set num_threads=1
-save xdut.xcore.vg1 xdut.xcore.vg2 xdut.xcore.vb rfout l.xdut.xls.lcoil#branch
+save xdut.xcore.vg1 xdut.xcore.vg2 xdut.xcore.iref rfout l.xdut.xls.lcoil#branch
 let settle = vector(2)
 let ramps = vector(2)
 let ramps[0] = 10n
@@ -28,7 +28,7 @@ while run < 2
   let last = length(time) - 1
   let error = abs(v(xdut.xcore.vg1) - v(xdut.xcore.vg1)[last])
   let error = error + abs(v(xdut.xcore.vg2) - v(xdut.xcore.vg2)[last])
-  let error = error + abs(v(xdut.xcore.vb) - v(xdut.xcore.vb)[last])
+  let error = error + abs(v(xdut.xcore.iref) - v(xdut.xcore.iref)[last])
   let error = error + abs(v(rfout) - v(rfout)[last])
   let late = (error gt 5m) * time
   let settled = vecmax(late) - const.ramp

@@ -3,6 +3,6 @@ xcore rfin x y rfout trim3 trim2 trim1 trim0 vdd vss aruwa_core
 
 * coils
 xls rfin vss coil l=10n
-xlc vdd x coil l=11n
-xle x y coil l=4.5n
+xlc vdd x coil l=17n
+xle x y coil l=9n
 .ends aruwa

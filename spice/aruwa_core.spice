@@ -1,18 +1,17 @@
 .subckt aruwa_core rfin x y rfout trim3 trim2 trim1 trim0 vdd vss
 xstage rfin x y z vg1 vg2 vss aruwa_stage
-xbuffer z rfout vb vdd vss aruwa_buffer
-xdac rfout irep iref trim3 trim2 trim1 trim0 vdd vss aruwa_dac
-xbias x vg1 vg2 vb irep iref vdd vss aruwa_bias
+xbuffer z rfout vdd vss aruwa_buffer
+xdac rfout iref trim3 trim2 trim1 trim0 vdd vss aruwa_dac
+xbias x vg1 vg2 iref vdd vss aruwa_bias
 
-* wire loads, plain capacitors that estimate the routing until the cells are drawn
+* wire loads, plain capacitors that estimate the routing until the cells are drawn;
+* y also carries about 22 fF of M2's n-well
 cw_rfin rfin vss 10f
 cw_x x vss 15f
-cw_y y vss 8f
+cw_y y vss 30f
 cw_z z vss 5f
 cw_rfout rfout vss 15f
 cw_vg1 vg1 vss 5f
 cw_vg2 vg2 vss 5f
-cw_vb vb vss 5f
-cw_irep irep vss 5f
 cw_iref iref vss 5f
 .ends aruwa_core

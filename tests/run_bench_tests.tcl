@@ -182,7 +182,7 @@ vrfout rfout 0 dc 0.25
 .subckt core
 vvg1 vg1 0 pwl(0 0.5 {ramp + delay} 0.5 {ramp + delay + 10n} 0.6)
 vvg2 vg2 0 dc 0.3
-vvb vb 0 dc 0.9
+viref iref 0 dc 0.9
 .ends
 .subckt coil a b
 lcoil a b 1n

@@ -1,14 +1,14 @@
 # sizes of aruwa_dac, read by tools/gen_dac.tcl and layout/aruwa_dac.tcl
-set base_units 6
-set bit_units {1 2 4 8}
+# a cell is the unit of the array; the LSB is two cells, so the base is 8.5 LSB
+set base_cells 17
+set bit_cells {2 4 8 16}
 
 # micrometres
-set unit_finger 0.55
-set unit_fingers 30
-set unit_length 0.13
-set cascode_finger 5.0
-set cascode_fingers 2
-set cascode_length 1.0
+set cell_finger 2.0
+set cell_fingers 4
+set cell_length 0.2
+set reference_fingers 1
 set filter_width 0.5
 set filter_length 19.0
 set decouple_side 20.0
+set decouple_vbn_units 8
