@@ -14,6 +14,13 @@ let gain6_db = db(S_2_1)
 print gain6_db
 }
 
+    # the same at the corner's own temperature, after at_corner
+    variable gain6_here {
+        {sp lin 1 6e9 6e9}
+        {let gain6_db = db(S_2_1)}
+        {print gain6_db}
+    }
+
     # the same from an ac source of 1 V behind 50 ohm into 50 ohm
     variable gain6_ac {
 option temp=27
@@ -36,9 +43,10 @@ print gain6_db
         {let s21_3g1_db = s21[26]}
         {let s21_6g_db = s21[55]}
         {let s21_8g_db = s21[75]}
-        {print s21_min_db s11_max_db s21_min_wide_db s21_3g1_db s21_6g_db s21_8g_db}
+        {let droop_db = s21_6g_db - s21_8g_db}
+        {print s21_min_db s11_max_db s21_min_wide_db s21_3g1_db s21_6g_db s21_8g_db droop_db}
     }
-    variable band_figures {s21_min_db s11_max_db s21_min_wide_db s21_3g1_db s21_6g_db s21_8g_db}
+    variable band_figures {s21_min_db s11_max_db s21_min_wide_db s21_3g1_db s21_6g_db s21_8g_db droop_db}
 
     # idle current from a transient, because an operating point can settle a
     # self-biased reference in a wrong state
@@ -139,6 +147,24 @@ proc aruwa_bench::values {lines names} {
         }
     }
     return $values
+}
+
+# least rise from one code to the next of gains read in code order
+proc aruwa_bench::least_rise {gains} {
+    if {[llength $gains] < 2} {
+        error "a rise needs two gains, got [llength $gains]"
+    }
+    set least {}
+    foreach low [lrange $gains 0 end-1] high [lrange $gains 1 end] {
+        if {![aruwa_trim::is_number $low] || ![aruwa_trim::is_number $high]} {
+            error "gain '$low' or '$high' is not a number"
+        }
+        set rise [expr {$high - $low}]
+        if {$least eq "" || $rise < $least} {
+            set least $rise
+        }
+    }
+    return $least
 }
 
 proc aruwa_bench::figure {name value} {

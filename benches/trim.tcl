@@ -4,12 +4,14 @@ aruwa_bench::run {
     set deck [aruwa_bench::write_deck trim $aruwa_bench::sparam_ports]
     lassign [aruwa_bench::trimmed_session $deck] session result
 
-    # codes 0 and 15 for the span, beyond the production readings
-    set span [aruwa_trim::span [list aruwa_ngspice::reading $session]]
+    set curve [aruwa_trim::curve [list aruwa_ngspice::reading $session]]
     aruwa_ngspice::stop $session
+    set figures [aruwa_trim::curve_figures $curve [dict get $result code]]
 
     aruwa_bench::figure code [dict get $result code]
     aruwa_bench::figure gain6_db [dict get $result gain6_db]
     aruwa_bench::figure gain6_untrimmed_db [dict get $result gain6_untrimmed_db]
-    aruwa_bench::figure span_db $span
+    dict for {name value} $figures {
+        aruwa_bench::figure $name $value
+    }
 }

@@ -8,6 +8,7 @@ set env(SIGNOFF_TEMP) 27
 check "bench library loads" {
     source [file join $root benches aruwa_bench.tcl]
     source [file join $root benches noise_measure.tcl]
+    source [file join $root benches headroom_measure.tcl]
 }
 
 # noise plots typed in: at 3.1 GHz F - 1 is 1 with a gain of 1, at 8 GHz
@@ -101,6 +102,17 @@ check "noise with a cut-off file fails" {
     expect {[string match "*expected*" $message]} "failed for another reason: $message"
 }
 
+check "least rise over codes, the fall at either end" {
+    expect {[near [aruwa_bench::least_rise {8.0 8.3 8.5 8.6}] 0.1 1e-9]} "rising curve"
+    expect {[near [aruwa_bench::least_rise {8.0 7.9 8.2 8.4}] -0.1 1e-9]} "fall at the low end"
+    expect {[near [aruwa_bench::least_rise {8.0 8.2 8.4 8.3}] -0.1 1e-9]} "fall at the high end"
+}
+
+check "least rise of one gain or a garbled one fails" {
+    expect {[catch {aruwa_bench::least_rise {8.0}}]} "one gain gave a rise"
+    expect {[catch {aruwa_bench::least_rise {8.0 x 8.2}}]} "a garbled gain gave a rise"
+}
+
 check "printed values: a missing one fails" {
     expect {[catch {aruwa_bench::values {{a = 1}} {a b}} message]} "b was taken as printed"
     expect {[string match "*no value for b*" $message]} "failed for another reason: $message"
@@ -108,6 +120,53 @@ check "printed values: a missing one fails" {
 
 check "printed values: a garbled one fails" {
     expect {[catch {aruwa_bench::values {{a = nan}} {a}} message]} "nan was taken as a number"
+}
+
+# headroom: a core of two cells, one with a switch, a dummy and a
+# continued line, the other with a start-up device and a resistor
+set headroom_core {
+.subckt aruwa_core a b vdd vss
+xone a b vdd vss cell_one
+xbias b vdd vss aruwa_bias
+cw a vss 1f
+.ends aruwa_core
+}
+set headroom_cells {
+.subckt cell_one a b vdd vss
+XM1 a b vss vss sg13_lv_nmos w=1u l=0.13u
+XM2 b trim2_b vss vss sg13_lv_nmos w=1u l=0.13u
+XM3 vss a vss vss sg13_lv_nmos w=1u l=0.13u
+XM4 a b vdd vdd
++ sg13_lv_pmos w=1u l=0.13u
+.ends
+.subckt aruwa_bias b vdd vss
+XMSU b vdd vss vss sg13_lv_nmos w=1u l=0.13u
+XR1 b vss vss rppd w=1u l=1u
+.ends
+}
+
+check "headroom finds every MOS of the core's cells" {
+    set devices [headroom::devices $headroom_cells $headroom_core]
+    set paths [lmap device $devices {lindex $device 0}]
+    expect {$paths eq {xone.xm1 xone.xm2 xone.xm3 xone.xm4 xbias.xmsu}} "devices $paths"
+    expect {[headroom::probe [lindex $devices 3]] eq "@n.xdut.xcore.xone.xm4.nsg13_lv_pmos\[vsat\]"} "probe [headroom::probe [lindex $devices 3]]"
+}
+
+check "headroom exempts switches, start-up devices and dummies only" {
+    set reasons [lmap device [headroom::devices $headroom_cells $headroom_core] {headroom::exemption $device}]
+    expect {$reasons eq {{} switch dummy {} start-up}} "exemptions $reasons"
+}
+
+check "headroom least margin, values in both orders" {
+    expect {[headroom::least {{a 0.12} {b -0.03}}] eq {-0.03 b}} "least [headroom::least {{a 0.12} {b -0.03}}]"
+    expect {[headroom::least {{b -0.03} {a 0.12}}] eq {-0.03 b}} "least [headroom::least {{b -0.03} {a 0.12}}]"
+}
+
+check "headroom with no margin or a garbled one fails" {
+    expect {[catch {headroom::least {}}]} "an empty list gave a margin"
+    expect {[catch {headroom::least {{a 0.1} {b nan}}} message]} "nan was taken as a margin"
+    expect {[catch {headroom::devices "" $headroom_core}]} "a netlist with no MOS gave devices"
+    expect {[catch {headroom::devices $headroom_cells ""}]} "a core with no cells gave devices"
 }
 
 # deck measurements: the bench's own control block on a circuit with a known answer
@@ -265,7 +324,8 @@ v2 p2 0 dc 0 ac 0 portnum 2 z0 50"]
     aruwa_ngspice::stop $session
     set values [aruwa_bench::values $lines $aruwa_bench::band_figures]
     foreach {name wanted} {s21_min_db -3.0334 s11_max_db -2.9874 s21_min_wide_db -4.4316
-                           s21_3g1_db -0.6136 s21_6g_db -1.9548 s21_8g_db -3.0334} {
+                           s21_3g1_db -0.6136 s21_6g_db -1.9548 s21_8g_db -3.0334
+                           droop_db 1.0786} {
         expect {[near [dict get $values $name] $wanted 2e-3]} "$name [dict get $values $name], wanted $wanted"
     }
 }

@@ -206,11 +206,44 @@ check "ngspice one mismatch draw per session" {
     }
 }
 
-check "ngspice span" {
+check "ngspice curve of the divider" {
     with_session [list -measure $divider_measure] {
-        set span [aruwa_trim::span [list aruwa_ngspice::reading $session]]
-        expect {[near $span 6.020600]} "span $span"
+        set figures [aruwa_trim::curve_figures [aruwa_trim::curve [list aruwa_ngspice::reading $session]] 6]
+        expect {[near [dict get $figures span_db] 6.020600]} "span [dict get $figures span_db]"
+        expect {[near [dict get $figures max_step_db] 1.023050]} "largest step [dict get $figures max_step_db]"
     }
+}
+
+# a straight curve of 0.2 dB steps from 8 dB: from code 10 the reach is
+# 1 dB up and 2 dB down, and 0.1 dB short of 1 dB plus half a step
+proc straight_curve {} {
+    set gains [dict create]
+    for {set code 0} {$code < 16} {incr code} {
+        dict set gains $code [expr {8.0 + 0.2 * $code}]
+    }
+    return $gains
+}
+
+check "curve figures of a straight curve" {
+    set figures [aruwa_trim::curve_figures [straight_curve] 10]
+    foreach {name wanted} {span_db 3.0 max_step_db 0.2 reach_up_db 1.0 reach_down_db 2.0 reach_margin_db -0.1} {
+        expect {[near [dict get $figures $name] $wanted]} "$name [dict get $figures $name], wanted $wanted"
+    }
+}
+
+check "curve figures take the largest step at either end" {
+    set low [dict replace [straight_curve] 0 7.5]
+    set high [dict replace [straight_curve] 15 11.3]
+    expect {[near [dict get [aruwa_trim::curve_figures $low 5] max_step_db] 0.7]} "largest step at the low end"
+    expect {[near [dict get [aruwa_trim::curve_figures $high 5] max_step_db] 0.5]} "largest step at the high end"
+    expect {[near [dict get [aruwa_trim::curve_figures $low 5] reach_down_db] 1.5]} "reach down from 7.5 dB"
+}
+
+check "curve with a missing or garbled code fails" {
+    expect {[catch {aruwa_trim::curve_figures [dict remove [straight_curve] 9] 5} message]} "a curve without code 9"
+    expect {[string match "*code 9*" $message]} "failed for another reason: $message"
+    expect {[catch {aruwa_trim::curve_figures [dict replace [straight_curve] 3 x] 5}]} "a garbled reading"
+    expect {[catch {aruwa_trim::curve_figures [straight_curve] 16}]} "a code past 15"
 }
 
 check "ngspice error fails the reading" {

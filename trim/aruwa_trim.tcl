@@ -102,12 +102,43 @@ proc aruwa_trim::search {reader {target 10.0}} {
         gains $gains]
 }
 
-# characterisation only, not part of production: two readings beyond the
-# five of the search, through the same reader
-proc aruwa_trim::span {reader} {
-    set low [checked_reading $reader 0]
-    set high [checked_reading $reader 15]
-    return [expr {$high - $low}]
+# characterisation only, not part of production: every code through the
+# same reader, beyond the five readings of the search
+proc aruwa_trim::curve {reader} {
+    set gains [dict create]
+    for {set code 0} {$code < 16} {incr code} {
+        dict set gains $code [checked_reading $reader $code]
+    }
+    return $gains
+}
+
+# span, largest step and the reach either way from the chosen code; the
+# reach is held to 1 dB plus half the largest step
+proc aruwa_trim::curve_figures {gains code} {
+    for {set other 0} {$other < 16} {incr other} {
+        if {![dict exists $gains $other]} {
+            error "the curve has no reading at code $other"
+        }
+        if {![is_number [dict get $gains $other]]} {
+            error "reading at code $other is not a number: '[dict get $gains $other]'"
+        }
+    }
+    if {![regexp {^[0-9]+$} $code] || $code > 15} {
+        error "code '$code' is not in 0..15"
+    }
+    set largest [expr {[dict get $gains 1] - [dict get $gains 0]}]
+    for {set other 1} {$other < 15} {incr other} {
+        set step [expr {[dict get $gains [expr {$other + 1}]] - [dict get $gains $other]}]
+        set largest [expr {max($largest, $step)}]
+    }
+    set up [expr {[dict get $gains 15] - [dict get $gains $code]}]
+    set down [expr {[dict get $gains $code] - [dict get $gains 0]}]
+    return [dict create \
+        span_db [expr {[dict get $gains 15] - [dict get $gains 0]}] \
+        max_step_db $largest \
+        reach_up_db $up \
+        reach_down_db $down \
+        reach_margin_db [expr {min($up, $down) - 1.0 - $largest / 2.0}]]
 }
 
 proc aruwa_trim::report {result} {

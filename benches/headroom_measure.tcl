@@ -1,0 +1,102 @@
+namespace eval headroom {
+    # gates driven from the code pins are switches, and the start-up
+    # devices are off in operation, so neither is held to the margin
+    variable switch_gate {^(trim[0-3]|trim[0-3]_b)$}
+    variable startup_devices {xbias.xmsp xbias.xmss xbias.xmsu}
+}
+
+# instance name of each leaf cell inside aruwa_core
+proc headroom::cell_instances {core_text} {
+    set instances [dict create]
+    set inside 0
+    foreach line [split $core_text "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt" && [lindex $fields 1] eq "aruwa_core"} {
+            set inside 1
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string index $first 0] eq "x"} {
+            dict set instances [lindex $fields end] $first
+        }
+    }
+    if {[dict size $instances] == 0} {
+        error "no cell instance found in aruwa_core"
+    }
+    return $instances
+}
+
+# every MOS of the cells as {path gate drain source}; path is the name
+# under aruwa_core, such as xstage.xm1
+proc headroom::devices {netlist_text core_text} {
+    set instances [cell_instances $core_text]
+    set devices {}
+    set cell ""
+    set text [string map {"\n+" " "} $netlist_text]
+    foreach line [split $text "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            set cell [lindex $fields 1]
+        } elseif {$first eq ".ends"} {
+            set cell ""
+        } elseif {$cell ne "" && [string index $first 0] eq "x" && [llength $fields] >= 6
+                  && [regexp {^sg13_lv_(n|p)mos$} [lindex $fields 5]]} {
+            if {![dict exists $instances $cell]} {
+                continue
+            }
+            lassign [lrange $fields 1 4] drain gate source
+            lappend devices [list "[dict get $instances $cell].$first" [lindex $fields 5] $gate $drain $source]
+        }
+    }
+    if {[llength $devices] == 0} {
+        error "no MOS found in the cells of aruwa_core"
+    }
+    return $devices
+}
+
+# reason a device is not held to the margin, or "" where it is
+proc headroom::exemption {device} {
+    variable switch_gate
+    variable startup_devices
+    lassign $device path model gate drain source
+    if {[regexp $switch_gate [lindex [split $gate .] end]]} {
+        return "switch"
+    }
+    if {$path in $startup_devices} {
+        return "start-up"
+    }
+    if {$drain eq $source} {
+        return "dummy"
+    }
+    return ""
+}
+
+proc headroom::probe {device} {
+    lassign $device path model
+    return "@n.xdut.xcore.$path.n$model\[vsat\]"
+}
+
+# least margin of {device value} pairs, as {value device}
+proc headroom::least {margins} {
+    if {[llength $margins] == 0} {
+        error "no margin was read"
+    }
+    set worst {}
+    foreach pair $margins {
+        lassign $pair device value
+        if {![aruwa_trim::is_number $value]} {
+            error "margin of $device is not a number: '$value'"
+        }
+        if {$worst eq "" || $value < [lindex $worst 0]} {
+            set worst [list $value $device]
+        }
+    }
+    return $worst
+}

@@ -45,7 +45,7 @@ the usage and exit with status 2.
         {option temp=125} {ac lin 50 3.1e9 8e9} \
         {let s21_db = db(v(out)/v(in))} {print s21_db}]
 
-    set span [aruwa_trim::span [list aruwa_ngspice::reading $session]]
+    set curve [aruwa_trim::curve [list aruwa_ngspice::reading $session]]
     aruwa_ngspice::stop $session
 
 The deck is a netlist without a `.control` section, with parameters
@@ -69,5 +69,7 @@ Points to keep in mind:
   of commands may take at most `-line-limit` output lines (10000 by
   default); past that the session is closed to further use.
 - The deck path must not contain white space.
-- `aruwa_trim::span` takes two readings, at codes 0 and 15, beyond the five
-  of the search. It is for characterisation only, not part of production.
+- `aruwa_trim::curve` reads all 16 codes through the same reader, and
+  `aruwa_trim::curve_figures` gives the span, the largest step and the
+  reach up and down from a code. They are for characterisation only, not
+  part of production.
