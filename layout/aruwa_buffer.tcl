@@ -1,12 +1,13 @@
 # device sizes (um)
-set m3_w 60
+set m3_w 80
 set m3_l 0.13
-set m3_nf 30
+set m3_nf 40
 set cc_side 25.8
+set cc_units 2
 set rb_w 0.5
 set rb_l 19.2
 
-set bus_width 3.0
+set bus_width 4.0
 set ring 0.6
 
 proc snap {value} {
@@ -18,7 +19,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc place {device name x y settings} {
+proc place {device name x y settings {turn 0}} {
     box values 0 0 0 0
     set parameters [sg13g2::${device}_defaults]
     foreach {key value} $settings {
@@ -26,6 +27,9 @@ proc place {device name x y settings} {
     }
     magic::gencell sg13g2::$device $name {*}$parameters
     select cell $name
+    if {$turn != 0} {
+        rotate $turn
+    }
     move to [snap $x] [snap $y]
     select cell $name
     set bounds [box values]
@@ -103,15 +107,9 @@ proc finish {cell} {
 load aruwa_buffer
 box 0 0 0 0
 
-# coupling capacitor, top plate on z
-set cc [place cap_cmim Cc 0 0 [list w $cc_side l $cc_side]]
+# coupling capacitor, two units in one column, top plates on z
+set cc [place cap_cmim Cc 0 0 [list w $cc_side l $cc_side ny $cc_units]]
 set cc_top [lindex $cc 3]
-
-# gate bias resistor beside it
-set rb [place rppd Rb [expr {[lindex $cc 2] + 1.5}] 1.0 [list w $rb_w l $rb_l bar 0]]
-set rb_pad_x [expr {[lindex $rb 0] + 1.27}]
-set rb_low [expr {[lindex $rb 1] + 1.17}]
-set rb_high [expr {[lindex $rb 3] - 1.17}]
 
 # follower M3 with a dummy at each end, inside a substrate tie ring
 # the generator's finger pitch is l plus 0.38 um, its end columns 0.3 um wide
@@ -120,66 +118,74 @@ set pitch [expr {$m3_l + 0.38}]
 set m3_width [expr {$pitch * $m3_nf + 0.3}]
 set dummy_width [expr {$pitch + 0.3}]
 set m3_height [expr {$finger + 0.74}]
-set tap_y [snap [expr {max($cc_top, [lindex $rb 3]) + 1.2}]]
-set block_y [expr {$tap_y + 2.8}]
-
-set source_bottom [expr {$block_y + $ring + 0.4}]
-set source_top [expr {$source_bottom + $bus_width}]
-set m3_y [expr {$source_top + 0.6}]
-set drain_bottom [expr {$m3_y + $m3_height + 0.6}]
-set drain_top [expr {$drain_bottom + $bus_width}]
-set ring_top [expr {$drain_top + 0.4 + $ring}]
 
 set left_dummy 1.2
 set m3_x [expr {$left_dummy + $dummy_width + 0.3}]
 set right_dummy [expr {$m3_x + $m3_width + 0.3}]
 set ring_right [expr {$right_dummy + $dummy_width + 0.6 + $ring}]
+set gate_left [expr {$m3_x + 0.15}]
+set gate_right [expr {$gate_left + 0.6}]
+
+# gate bias resistor lying under the follower, its pads 1.21 um in from
+# the ends and 1.27 um up from the bottom once turned
+set rb_x [expr {$gate_right + 0.5}]
+set rb_y [expr {$cc_top + 0.5}]
+set rb [place rppd Rb $rb_x $rb_y [list w $rb_w l $rb_l bar 0] 90]
+set rb_pad_y [expr {[lindex $rb 1] + 1.27}]
+set rb_g_x [expr {[lindex $rb 0] + 1.21}]
+set rb_vdd_x [expr {[lindex $rb 2] - 1.21}]
+set tap_y [expr {$rb_pad_y - 0.5}]
+set block_y [expr {[lindex $rb 3] + 0.3}]
+
+set drain_bottom [expr {$block_y + $ring + 0.4}]
+set drain_top [expr {$drain_bottom + $bus_width}]
+set m3_y [expr {$drain_top + 0.6}]
+set source_bottom [expr {$m3_y + $m3_height + 0.6}]
+set source_top [expr {$source_bottom + $bus_width}]
+set ring_top [expr {$source_top + 0.4 + $ring}]
 
 mos sg13_lv_nmos M3 $m3_x $m3_y $m3_w $m3_l $m3_nf
 dummy sg13_lv_nmos D1 $left_dummy $m3_y $finger $m3_l
 dummy sg13_lv_nmos D2 $right_dummy $m3_y $finger $m3_l
 
 # gate leaves through a gap in the bottom of the ring
-set gate_left [expr {$m3_x + 0.15}]
-set gate_right [expr {$gate_left + 0.6}]
 tie_ring psd psc 0 $block_y $ring_right $ring_top $ring \
     [list [expr {$gate_left - 0.4}] [expr {$gate_right + 0.4}]]
 rect m1 [expr {$ring / 2}] [expr {$m3_y + 0.8}] $left_dummy [expr {$m3_y + 1.4}]
 rect m1 [expr {$right_dummy + $dummy_width}] [expr {$m3_y + 0.8}] [expr {$ring_right - $ring / 2}] [expr {$m3_y + 1.4}]
 
-# drains up to vdd, sources down to rfout
-rect m2 $m3_x $source_bottom [expr {$m3_x + $m3_width}] $source_top
+# drains down to vdd, sources up to rfout. the end columns are drains, so
+# the larger junction sits on vdd.
 rect m2 $m3_x $drain_bottom [expr {$m3_x + $m3_width}] $drain_top
+rect m2 $m3_x $source_bottom [expr {$m3_x + $m3_width}] $source_top
 for {set i 0} {$i <= $m3_nf} {incr i} {
     set x [expr {$m3_x + $pitch * $i + 0.05}]
     if {$i % 2 == 0} {
-        rect m2 $x [expr {$m3_y + 0.4}] [expr {$x + 0.2}] $drain_bottom
+        rect m2 $x $drain_top [expr {$x + 0.2}] [expr {$m3_y + $finger + 0.34}]
     } else {
-        rect m2 $x $source_top [expr {$x + 0.2}] [expr {$m3_y + $finger + 0.34}]
+        rect m2 $x [expr {$m3_y + 0.4}] [expr {$x + 0.2}] $source_bottom
     }
 }
 
-# net g: gate, Cc bottom plate and Rb
+# net g: gate, Cc bottom plates and Rb
 rect m1 $gate_left $tap_y $gate_right [expr {$m3_y + 0.23}]
 stack 1 5 $gate_left $tap_y $gate_right [expr {$tap_y + 1.0}]
 rect m5 $gate_left [expr {$cc_top - 0.6}] $gate_right $tap_y
-rect m2 $gate_left $tap_y [expr {$rb_pad_x + 0.3}] [expr {$tap_y + 1.0}]
-rect m2 [expr {$rb_pad_x - 0.3}] $rb_high [expr {$rb_pad_x + 0.3}] [expr {$tap_y + 1.0}]
+rect m2 $gate_left [expr {$rb_pad_y - 0.3}] [expr {$rb_g_x + 0.3}] [expr {$rb_pad_y + 0.3}]
 
-# rb guard ring to the tie ring
-set rb_ring_x [expr {[lindex $rb 2] - 0.68}]
-rect m1 $rb_ring_x [expr {[lindex $rb 3] - 0.68}] [expr {$rb_ring_x + 0.3}] [expr {$block_y + $ring}]
+# Rb to vdd, and its guard ring to the tie ring
+rect m2 [expr {$rb_vdd_x - 0.3}] [expr {$rb_pad_y - 0.3}] [expr {$rb_vdd_x + 0.3}] $drain_top
+set rb_middle [expr {([lindex $rb 0] + [lindex $rb 2]) / 2}]
+rect m1 [expr {$rb_middle - 0.5}] [expr {[lindex $rb 3] - 0.68}] [expr {$rb_middle + 0.5}] [expr {$block_y + $ring}]
 
 # ports
-set right [expr {max($ring_right, [lindex $rb 2])}]
-rect m2 [expr {$m3_x + $m3_width}] $source_bottom $right $source_top
-pin rfout m2 [expr {$right - 0.5}] $source_bottom $right $source_top
-rect m2 $m3_x $drain_top [expr {$m3_x + $m3_width}] $ring_top
-pin vdd m2 $m3_x [expr {$ring_top - 0.5}] [expr {$m3_x + $m3_width}] $ring_top
+set right [expr {max($ring_right, [lindex $rb 2], [lindex $cc 2])}]
+rect m2 [expr {$m3_x + $m3_width}] $drain_bottom $right $drain_top
+pin vdd m2 [expr {$right - 0.5}] $drain_bottom $right $drain_top
+rect m2 $m3_x $source_top [expr {$m3_x + $m3_width}] $ring_top
+pin rfout m2 $m3_x [expr {$ring_top - 0.5}] [expr {$m3_x + $m3_width}] $ring_top
 pin vss m1 0 [expr {$block_y + 1.0}] $ring [expr {$block_y + 2.0}]
-rect m2 [expr {$rb_pad_x - 0.3}] 0 [expr {$rb_pad_x + 0.3}] $rb_low
-pin vb m2 [expr {$rb_pad_x - 0.3}] 0 [expr {$rb_pad_x + 0.3}] 0.5
-set z_y [expr {[lindex $cc 1] + ([lindex $cc 3] - [lindex $cc 1]) / 2}]
+set z_y [expr {[lindex $cc 1] + 0.9 + $cc_side / 2}]
 rect m6 0 [expr {$z_y - 1.0}] 1.0 [expr {$z_y + 1.0}]
 pin z m6 0 [expr {$z_y - 1.0}] 0.5 [expr {$z_y + 1.0}]
 

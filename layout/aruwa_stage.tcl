@@ -1,14 +1,14 @@
 # device sizes (um)
-set m1_w 80
+set m1_w 100
 set m1_l 0.13
-set m1_nf 40
-set m2_w 40
+set m1_nf 50
+set m2_w 60
 set m2_l 0.13
-set m2_nf 20
+set m2_nf 30
 set cin_side 6.3
 set ce_side 2.0
 set rl_w 2
-set rl_l 3.6
+set rl_l 4.75
 set cg_side 25.8
 set cg_columns 2
 set cg_rows 2

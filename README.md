@@ -114,17 +114,23 @@ aruwa_stage and aruwa_buffer are drawn by Magic scripts in `layout/`, which plac
 generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd) and wire them with plain paint and vias. Every
 device size is a variable at the top of its script. M1, M2 and M3 have 2 um fingers and a shorted dummy
 finger at each end, and sit inside substrate tie rings. M2 has its own n-well with an n-tap ring on y, its
-bulk. The wide buses of M1 and M2 are 4 um of Metal2, those of M3 3 um. The coil terminals x and y are on
-TopMetal2, and every port is labelled on metal at the cell edge.
+bulk. The wide buses of M1, M2 and M3 are 4 um of Metal2, for up to 8 mA in M1 and 9 mA in M3 at the fast
+hot corner. The coil terminals x and y are on TopMetal2, and every port is labelled on metal at the cell
+edge.
 
-| cell | size | area | Magic DRC | KLayout DRC | LVS |
-|---|---|---|---|---|---|
-| aruwa_stage | 111.2 x 78.9 um | 8778 um2 | 0 errors | 0 errors | match |
-| aruwa_buffer | 31.0 x 42.9 um | 1333 um2 | 0 errors | 0 errors | match |
+In aruwa_buffer the two Cc units stand in one column with their top plates on z. Rb lies across the cell
+between Cc and M3, and M3's drain bus is the lower of its two, so that Rb's ends reach the gate wire and
+the vdd bus directly. The end columns of M3 are drains, which puts the larger junction on vdd.
 
-The figures are from `make layout-drc` and `signoff run` on `signoff/aruwa_stage.toml` and
-`signoff/aruwa_buffer.toml`. The MOS junction areas and perimeters in both schematics are those of the
-extracted layout.
+| cell | devices | size | area | budget | Magic DRC | rule script | KLayout DRC | LVS | wiring |
+|---|---|---|---|---|---|---|---|---|---|
+| aruwa_stage | M1 w=100u ng=50, M2 w=60u ng=30, RL w=2u l=4.75u | 111.2 x 78.9 um | 8778 um2 | 9500 um2 | 0 errors | 0 violations | 0 errors | match | 160.4 fF |
+| aruwa_buffer | M3 w=80u ng=40, Cc 2 x 25.8 um, Rb w=0.5u l=19.2u | 27.0 x 72.5 um | 1957 um2 | 2100 um2 | 0 errors | 0 violations | 0 errors | match | 80.2 fF |
+
+The figures are from `make layout-drc`, `make rules` and `signoff run` (signoff 1.6c) on
+`signoff/aruwa_stage.toml` and `signoff/aruwa_buffer.toml`, where wiring is the pex figure
+CELL.wiring_fF. The same run of `signoff/aruwa_buffer.toml` passes its faults check. The MOS junction
+areas and perimeters in both schematics are those of the extracted layout.
 
 The cap_cmim generator draws sides of 2 to 30 um only. Cg1 and Cg2 are therefore each an array of four
 25.8 um units, written as m=4 in the schematic, which gives 4.010 pF in ngspice at typical against 4.002 pF
