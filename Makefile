@@ -60,12 +60,18 @@ pending:
 
 CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs
 
+# shortest benches at the crossings of the ranges, outside CI; every case
+# runs, and the target fails at the end if any row missed
 crossings: netlists
-	@for corner in $(CROSSINGS); do \
-	    for bench in function startup; do \
-	        signoff sim tools/crossings.toml $$bench --corner $$corner || exit 1; \
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	    for bench in function startup headroom; do \
+	        signoff sim tools/crossings.toml $$bench --corner $$corner || status=1; \
 	    done; \
-	done
+	done; \
+	for corner in sf fs; do signoff sim tools/crossings.toml trim --corner $$corner || status=1; done; \
+	for corner in sf_cold fs_cold; do signoff sim tools/crossings.toml headroom --corner $$corner || status=1; done; \
+	exit $$status
 
 s11-single-wire: netlists
 	$(SIM) sparam_single_wire --corner tt
