@@ -7,8 +7,8 @@ E {}
 T {output source follower} -300 -320 0 0 0.5 0.5 {}
 T {gain near 0.5 into 50 ohm and 100 fF, 2 um
 fingers, wide enough for 1.08 V at ss and 125 C} -60 80 0 0 0.25 0.25 {}
-T {2 pF in two units against about
-70 fF at g, top plates on z} 240 80 0 0 0.25 0.25 {}
+T {1 pF, top plate on z; its bottom plate's
+substrate load at g acts at z, so it is kept small} 240 80 0 0 0.25 0.25 {}
 T {gate at vdd, so rfout sits one vgs
 below the supply and leaves the DAC its headroom} 440 80 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 -240 0 0 {name=p1 lab=z}
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=rfout}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=Cc model=cap_cmim w=25.8e-6 l=25.8e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=Cc model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l6 sig_type=std_logic lab=g}
 C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=Rb w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
