@@ -7,3 +7,5 @@ about 5 fF, and a shunt cap_cmim Cx of about 45 fF at x became the first arm of 
 3.6 to 4.5 nH once the real bias and DAC were in place, which brought the top of the band back up.
 
 The figures come from an ideal-bias run of the stage and follower, made while they were sized and not kept in the project.
+
+In the repaired design Cx is removed again and Le is 9 nH with Lc at 17 nH, so the fold rises towards the top of the band (ss-hot-rows.md). Ce stays the smallest cap_cmim, 2 um square.

@@ -4,6 +4,8 @@ The first DAC, with units of 30 fingers of 1.05 um, lowered S21 at 6 GHz by 1.7 
 At 0.2 to 0.25 V across it, a 0.33 mA unit at 0.13 um has about 2.7 kohm of output resistance, so 16 units
 present about 150 ohm beside the 50 ohm port, and the gate lines add real admittance through Cgd. The fingers
 were narrowed to 0.55 um, which raises the units' resistance and lowers the drain capacitance at rfout, and
-recovered about 0.5 dB. Their vdsat rises to about 0.24 V at ss_hot. The remaining loss is open.
+recovered about 0.5 dB. Their vdsat rises to about 0.24 V at ss_hot.
 
 The figures come from block runs of the cell alone, with ideal stand-ins for its neighbours, made while it was designed and not kept in the project.
+
+The repaired DAC has cells of four 2 um fingers at 0.2 um, whose output resistance and drain capacitance are judged in the whole circuit. Wider cells (4 um fingers) lowered S21 at 6 GHz by 0.6 dB at tt through their drain capacitance at rfout, so the cells stay at 2 um.

@@ -6,3 +6,5 @@ now sits under a wide diode-connected cascode that holds its drain near the rfou
 replica units have their own cascode at the same current density.
 
 The figures come from block runs of the cell alone, with ideal stand-ins for its neighbours, made while it was designed and not kept in the project.
+
+The repaired DAC has no replica units, and its reference is a plain one-finger diode again. The ratio error that its drain voltage causes is fixed for a die and is taken out by the trim, and rfout now sits 0.27 to 0.65 V above vss.

@@ -5,3 +5,5 @@ threshold voltage of sg13_lv_nmos falls with length. The replica is now one fing
 same length, and the ratio holds within 29.5 to 30.4.
 
 The figures come from block runs of the cell alone, with ideal stand-ins for its neighbours, made while it was designed and not kept in the project.
+
+The repaired design has no replica units, because the follower's gate sits at vdd (follower-gate-at-vdd.md).

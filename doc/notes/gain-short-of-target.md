@@ -16,3 +16,5 @@ Attempts on s21_band, each judged by `signoff run signoff/aruwa.toml`:
 At tt the design now trims to code 15 at 9.96 dB with S21 of at least 9.10 dB over the band. The row stays
 open with its best figure of 5.38 dB. The levers left are the capacitance at z, the follower's headroom at
 the slow corners and the DAC's output resistance.
+
+These were the first circuit's attempts. The repaired design's attempts are in ss-hot-rows.md.

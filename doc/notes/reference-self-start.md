@@ -7,3 +7,5 @@ ngate low while the reference is off, and CSU and CNA keep both lines at their r
 With XMSU's drain disconnected the reference now stays below 10 nA for 50 us at every corner.
 
 The figures come from block runs of the cell alone, with ideal stand-ins for its neighbours, made while it was designed and not kept in the project.
+
+The repaired reference (1 um NMOS, no cascodes) has no bleeder. With MSU's drain disconnected it still starts from leakage in 1.7 to 4 us at tt, ss_hot and ff_cold, and stays off for the whole 20 us at ss_cold, where the startup row fails. That is how the planted fault startup_disconnected is caught.

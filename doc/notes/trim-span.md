@@ -6,3 +6,5 @@ resistance falls as units switch on. With 5 base units the span was 2.73 to 3.25
 sampled the tone then, gave 6.97 dB at code 8 at ss_hot, below the row's 7 dB. With 6 base units the span is
 2.20 to 2.67 dB and the function row holds at ss_hot (7.22 dB in the last run), so the base is 6 units. The figures come from `signoff run
 signoff/aruwa.toml --only spec`.
+
+The repaired DAC's base is 8.5 LSB (17 cells of half an LSB), which holds the largest step under 0.35 dB. Its span is 2.03 to 2.44 dB at the process corners (trim-reach.md).
