@@ -4,8 +4,10 @@ Design review
 The plan of ARUWA was reviewed before design by reviewers who had no part in it, working from the
 requirements and the plan alone. They worked concrete cases by hand and reported faults that they could
 show. A second reading of the revised plan added two cases on the trim range and the noise of the output
-branch. Every finding is listed below with the run or figure that now covers it. A case whose part is not
-built yet says so, and its row stands in ``signoff/pending``.
+branch. The first circuit was then read and simulated against the plan, which gave cases 15 to 29, and the
+repair that followed, which moved beyond the plan, was read by a reviewer who had no part in it (cases 30
+on). Every finding is listed below with the run or figure that now covers it. A case whose part is not built
+yet says so, and its row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +107,104 @@ built yet says so, and its row stands in ``signoff/pending``.
        prints the DAC's own share: 0.13 of F - 1 at tt and 0.57 at ss_hot. nf_band misses at ss_hot and
        stays open.
      - Row nf_band (bench noise, figure noise_dac).
+   * - 15
+     - The bias let the gain fall with temperature: the reference current fell from 9.0 to 8.6 uA from tt
+       to ss_hot, and 125 C alone cost 1.37 dB of S21 and added 1.19 dB of NF at 8 GHz.
+     - serious
+     - A constant-gm reference (1 um NMOS, K of 4) whose resistor is the same rppd as RL. Its current
+       rises 40% from 27 to 125 C, and M1, M2 and the DAC follow it through replicas at their own
+       current density.
+     - Rows s21_band and nf_band at ss_hot, and i1_ma and i2_ma of the function bench at every corner.
+   * - 16
+     - Devices left saturation at 1.08 V: the DAC units, the vb mirror, the vg2 sink, M1's replica source
+       and the reference diode, by 11 to 128 mV.
+     - serious
+     - Every MOS but the switches and the start-up devices keeps 50 mV over its saturation voltage at every
+       corner and at codes 0, 8 and 15. The headroom bench reads each device's margin from the model and
+       names the least.
+     - Row headroom (bench headroom, figure margin_mv).
+   * - 17
+     - The coil model set the bias: R = omega L / Q at 6 GHz, used at dc too, dropped 0.20 V across Lc,
+       gave a Q of 5.2 at 3.1 GHz and fixed M1's current through Ls's resistance.
+     - serious
+     - L with a series and a parallel resistor for a Q of 10 at 3.1 and 8 GHz. M1's replica carries 50 times
+       Ls's real drop of 14 ohm. The old and the new model are compared in doc/notes/coil-model.md.
+     - Every row. doc/notes/coil-model.md for the recorded run.
+   * - 18
+     - S11 was read through the 20 pF port blocks, which cancelled part of the input's reactance and read
+       0.5 to 1.1 dB low.
+     - serious
+     - Every bench uses 1 nF blocks (benches/ports_sparam.spice and benches/ports_noise.spice). Idle current
+       is read 4 us after the blocks have settled.
+     - Row s11_band (bench sparam).
+   * - 19
+     - The follower stack did not fit 1.08 V: vb sat 35 to 40 mV under vdd at the slow corners and code 15,
+       and the gain peaked at code 11 at ss_hot.
+     - serious
+     - The follower's gate is biased at vdd through Rb, so rfout sits one vgs of M3 under the supply and no
+       device sources vb. This moves beyond the plan, and doc/notes/follower-gate-at-vdd.md records why.
+     - Rows headroom and gain_rise (bench sparam, figure gain_rise_db).
+   * - 20
+     - The output branch and M2 dominated the noise at ss_hot: F - 1 of 3.04 at 8 GHz.
+     - serious
+     - The fold is retuned (case 25) and the DAC cells are short and narrow. F - 1 at ss_hot is 1.62 on the
+       schematic (M1 0.50, M2 0.34, RL 0.27, DAC 0.25, M3 and Rb 0.16).
+     - Row nf_band and the noise bench's shares (figures noise_m1 to noise_other).
+   * - 21
+     - The trim's centring rules conflicted: with a tail linear in code and a follower whose gain flattens,
+       a 2 dB span leaves the typical die little reach above it.
+     - serious
+     - The base is 8.5 LSB, which holds the largest step under 0.35 dB. The typical die trims to code 9
+       with 0.49 dB of reach up, and the reach row stays open after three attempts
+       (doc/notes/trim-reach.md).
+     - Rows trim_code, trim_reach, trim_steps and trim_span (bench trim).
+   * - 22
+     - The S21 budget at ss_hot did not close: the pole at z alone drooped 1.6 to 2.0 dB from 6 to 8 GHz.
+     - serious
+     - Cx removed, Le 9 nH, Lc 17 nH, M1 at 5.2 mA, M3 80 um. The schematic reads 7.28 dB at ss_hot with
+       a droop of 1.53 dB from 6 to 8 GHz. The drawn cells' parasitics are judged on their extraction.
+     - Row s21_band (bench sparam, figure droop_db), doc/notes/ss-hot-rows.md.
+   * - 23
+     - The gain row was not run at the skewed process corners sf and fs.
+     - serious
+     - ``make crossings`` runs the trim bench at sf and fs at 27 C and 1.2 V, and the headroom bench there at
+       -40 C and 1.08 V.
+     - The crossing run recorded in the README.
+   * - 24
+     - The vb replica loop's stability was not shown.
+     - serious
+     - The loop is gone with the vb replica (case 19). The reference's own loop is positive feedback and is
+       stable while its gain stays below 0 dB. The loop bench opens it at MNB's gate and reads -4.6 to
+       -5.2 dB at every corner.
+     - Row reference_loop (bench loop, figure loop_gain_max_db).
+   * - 25
+     - The fold was tuned the wrong way for the top of the band: with Le of 4.5 nH and Cx of 45 fF, S21
+       drooped 1.9 dB from 6 to 8 GHz at ss_hot and M2 saw about 45 ohm at its source.
+     - serious
+     - Cx removed, Le 9 nH, Lc 17 nH, Ce the smallest cap_cmim. M2's share of F - 1 at ss_hot is 0.34.
+     - Rows s21_band and nf_band, the sparam bench's droop_db.
+   * - 26
+     - The function bench read its tone as it started, 0.05 dB higher than 8 ns later.
+     - moderate
+     - The tone is read from 10 to 12 ns after it starts.
+     - Rows function_typical and function.
+   * - 27
+     - Parasitics were missing from the schematic: M2's n-well on y and the cap_cmim plates' capacitance to
+       the substrate.
+     - moderate
+     - aruwa_stage and aruwa_buffer are drawn, and every row is simulated from their extraction. An
+       estimate of 22 fF for M2's n-well stood in until then.
+     - Every row, with the layout keys in signoff/aruwa.toml.
+   * - 28
+     - A start-up bleeder was added for the planted fault's sake.
+     - moderate
+     - Removed. Without MSU the reference stays off for 20 us at ss_cold, so the fault is still caught, and
+       it starts from leakage in 1.7 to 4 us at the other corners (doc/notes/reference-self-start.md).
+     - Row startup and the fault startup_disconnected.
+   * - 29
+     - Figures of the plan were wrong: Le's resistance, the Lc resonance, the level of z and the rfout
+       block's settling.
+     - moderate
+     - The figures in the README and the notes come from the named runs of the repaired design. z sits at
+       0.45 V at tt (I2 of 0.69 mA through 650 ohm).
+     - The README's results.
