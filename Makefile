@@ -13,7 +13,7 @@ PYTHON := $(or $(PYTHON_EXE),python3)
 
 all: netlists
 	$(SIM) function --corner tt
-	$(SIM) sparam --corner tt
+	$(SIM) sparam --corner tt --schematic
 
 netlists: $(NETLISTS)
 
@@ -77,8 +77,8 @@ s11-single-wire: netlists
 	$(SIM) sparam_single_wire --corner tt
 
 technique: netlists
-	$(SIM) sparam --corner tt
-	$(SIM) sparam_without_le --corner tt
+	$(SIM) sparam --corner tt --schematic
+	$(SIM) sparam_without_le --corner tt --schematic
 
 clean:
 	rm -rf build
