@@ -11,9 +11,9 @@ PYTHON := $(or $(PYTHON_EXE),python3)
 
 .PHONY: all netlists layout layout-drc rules layout-png test check pending crossings s11-single-wire technique clean
 
-all: netlists
+all: netlists layout
 	$(SIM) function --corner tt
-	$(SIM) sparam --corner tt --schematic
+	$(SIM) sparam --corner tt
 
 netlists: $(NETLISTS)
 
