@@ -58,7 +58,7 @@ pending:
 	@echo "signoff/pending:"
 	@sed -e '/^[[:space:]]*$$/d' -e 's/^/  /' signoff/pending
 
-CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs
+CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs ss_hot_bcs
 
 # shortest benches at the crossings of the ranges, outside CI; every case
 # runs, and the target fails at the end if any row missed

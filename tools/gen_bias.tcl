@@ -21,12 +21,12 @@ note -40 -300 "constant-gm reference, its resistor the same rppd as RL"
 mirror MPB 0 0 pgate 3
 note 80 -60 "1 um mirror, 4.5 uA a finger at tt"
 mirror MPA 300 0 ngate 3
-mos nmos MNA 0 400 ngate ngate vss 1.0 1.0 1
-note 80 340 "1 um long, so the current rises with temperature"
-mos nmos MNB 300 400 pgate ngate r_top 4.0 1.0 4
+mos nmos MNA 0 400 ngate ngate vss 4.0 1.0 4
+note 80 340 "1 um long, so the current rises with temperature; 4 um wide against mismatch"
+mos nmos MNB 300 400 pgate ngate r_top 16.0 1.0 16
 note 380 340 "four MNA, gm of MNA is 1/RREF"
-resistor RREF 300 700 r_top vss 0.5 20.785
-note 380 640 "10.8 kohm rppd"
+resistor RREF 300 700 r_top vss 0.5 13.4
+note 380 640 "7 kohm rppd"
 capacitor CNA 0 700 ngate vss 10.0
 
 # start-up
@@ -41,31 +41,31 @@ capacitor CSU 1300 0 startup vdd 5.0
 note 1380 -60 "startup follows a fast supply ramp"
 
 # iref for the DAC
-mirror MPI 1800 0 iref 7
-note 1880 -60 "iref 32 uA at tt"
+mirror MPI 1800 0 iref 14
+note 1880 -60 "iref 63 uA at tt"
 
 # vg1 replica
 note 2300 -300 "vg1 replica"
-mirror MPG1 2300 0 vg1_replica 22
-note 2380 -60 "one finger of M1 at its current density, 100 uA"
-mos nmos MN1R 2300 400 vg1_replica vg1_replica vg1_source 2.0 0.13 1
-note 2380 340 "one of M1's 50 fingers"
-resistor R1R 2300 700 vg1_source vss 2.0 5.14
-note 2380 640 "50 x 14 ohm, the dc drop of Ls"
+mirror MPG1 2300 0 vg1_replica 44
+note 2380 -60 "two fingers of M1 at its current density, 200 uA"
+mos nmos MN1R 2300 400 vg1_replica vg1_replica vg1_source 4.0 0.13 2
+note 2380 340 "two of M1's 50 fingers, against mismatch"
+resistor R1R 2300 700 vg1_source vss 2.0 2.45
+note 2380 640 "25 x 14 ohm, the dc drop of Ls"
 resistor RF1 2700 400 vg1_replica vg1 0.5 19.19
 capacitor CF1 2700 700 vg1 vss 20.0
 note 2780 340 "10 kohm and 0.6 pF keep replica noise off vg1"
 
 # vg2 replica
 note 3300 -300 "vg2 replica"
-resistor R2R 3300 0 x vg2_source 2.0 2.66
-note 3380 -60 "30 x 12.6 ohm, the dc drop of Le"
-mos pmos MP2R 3300 400 vg2_replica vg2_replica vg2_source 2.0 0.13 1 vg2_source
-note 3380 340 "one of M2's 30 fingers, bulk on its source like M2"
-mirror MPG2 3700 0 sink_gate 1
+resistor R2R 3300 0 x vg2_source 4.0 2.66
+note 3380 -60 "15 x 12.6 ohm, the dc drop of Le"
+mos pmos MP2R 3300 400 vg2_replica vg2_replica vg2_source 4.0 0.13 2 vg2_source
+note 3380 340 "two of M2's 30 fingers, bulk on its source like M2"
+mirror MPG2 3700 0 sink_gate 2
 mos nmos MND 3700 400 sink_gate sink_gate vss 4.0 1.0 2
 mos nmos MNS 4000 400 vg2_replica sink_gate vss 18.0 1.0 9
-note 3780 340 "4.5 x MND, 23 uA sets I2 near 0.7 mA"
+note 3780 340 "4.5 x MND, 41 uA sets I2 near 0.66 mA"
 resistor RF2 4300 400 vg2_replica vg2 0.5 19.19
 capacitor CF2 4300 700 vg2 vss 20.0
 note 4380 340 "vg2 noise filter"

@@ -11,7 +11,7 @@ schematic_ports $ports $inputs
 
 # reference
 mos nmos mreference 0 -700 iref iref vss [expr {$reference_fingers * $cell_finger}] $cell_length $reference_fingers
-note 80 -760 "one cell finger, diode, cell current [expr {$cell_fingers / $reference_fingers}] x iref"
+note 80 -760 "two cell fingers against mismatch, diode, cell current [expr {$cell_fingers / $reference_fingers}] x iref"
 resistor rfilter 500 -700 iref vbn $filter_width $filter_length
 note 440 -800 "10 k with cdecouple_vbn, corner near 4 MHz"
 capacitor cdecouple_vbn 900 -700 vbn vss $decouple_side $decouple_vbn_units
