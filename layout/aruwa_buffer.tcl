@@ -3,11 +3,12 @@ set m3_w 80
 set m3_l 0.13
 set m3_nf 40
 set cc_side 25.8
-set cc_units 2
 set rb_w 0.5
 set rb_l 19.2
 
 set bus_width 4.0
+set column_vias 2
+set shield_overhang 1.4
 set ring 0.6
 
 proc snap {value} {
@@ -37,11 +38,13 @@ proc place {device name x y settings {turn 0}} {
     return $bounds
 }
 
-# fingers share drains, gates joined on metal1 above and below
+# fingers share drains, gates joined on metal1 below only. the columns carry
+# metal1 alone, and their vias are drawn with the wiring.
 proc mos {device name x y w l nf} {
     set finger [expr {double($w) / $nf}]
     return [place $device $name $x $y \
-        [list w $finger l $l nf $nf conn_gates 1 gate_ring 0 viagate 0]]
+        [list w $finger l $l nf $nf conn_gates 1 gate_ring 0 viagate 0 \
+            viasrc 0 viadrn 0 topc 0]]
 }
 
 # one finger, gate, source and drain shorted under a metal1 plate
@@ -107,9 +110,15 @@ proc finish {cell} {
 load aruwa_buffer
 box 0 0 0 0
 
-# coupling capacitor, two units in one column, top plates on z
-set cc [place cap_cmim Cc 0 0 [list w $cc_side l $cc_side ny $cc_units]]
-set cc_top [lindex $cc 3]
+# coupling capacitor, top plate on z. a metal1 shield on rfout lies under
+# its bottom plate and a little past it, so that the plate's load at g
+# swings with the follower's output instead of sitting on the substrate.
+# the shield stays under 30 um, the widest metal1 that needs no slits.
+set cc [place cap_cmim Cc $shield_overhang $shield_overhang [list w $cc_side l $cc_side]]
+set plate_top [lindex $cc 3]
+set shield_right [expr {[lindex $cc 2] + $shield_overhang}]
+set shield_top [expr {$plate_top + $shield_overhang}]
+rect m1 0 0 $shield_right $shield_top
 
 # follower M3 with a dummy at each end, inside a substrate tie ring
 # the generator's finger pitch is l plus 0.38 um, its end columns 0.3 um wide
@@ -119,7 +128,7 @@ set m3_width [expr {$pitch * $m3_nf + 0.3}]
 set dummy_width [expr {$pitch + 0.3}]
 set m3_height [expr {$finger + 0.74}]
 
-set left_dummy 1.2
+set left_dummy [expr {[lindex $cc 0] + 1.2}]
 set m3_x [expr {$left_dummy + $dummy_width + 0.3}]
 set right_dummy [expr {$m3_x + $m3_width + 0.3}]
 set ring_right [expr {$right_dummy + $dummy_width + 0.6 + $ring}]
@@ -129,7 +138,7 @@ set gate_right [expr {$gate_left + 0.6}]
 # gate bias resistor lying under the follower, its pads 1.21 um in from
 # the ends and 1.27 um up from the bottom once turned
 set rb_x [expr {$gate_right + 0.5}]
-set rb_y [expr {$cc_top + 0.5}]
+set rb_y [expr {$shield_top + 0.5}]
 set rb [place rppd Rb $rb_x $rb_y [list w $rb_w l $rb_l bar 0] 90]
 set rb_pad_y [expr {[lindex $rb 1] + 1.27}]
 set rb_g_x [expr {[lindex $rb 0] + 1.21}]
@@ -137,12 +146,12 @@ set rb_vdd_x [expr {[lindex $rb 2] - 1.21}]
 set tap_y [expr {$rb_pad_y - 0.5}]
 set block_y [expr {[lindex $rb 3] + 0.3}]
 
-set drain_bottom [expr {$block_y + $ring + 0.4}]
-set drain_top [expr {$drain_bottom + $bus_width}]
-set m3_y [expr {$drain_top + 0.6}]
-set source_bottom [expr {$m3_y + $m3_height + 0.6}]
+set source_bottom [expr {$block_y + $ring + 0.4}]
 set source_top [expr {$source_bottom + $bus_width}]
-set ring_top [expr {$source_top + 0.4 + $ring}]
+set m3_y [expr {$source_top + 0.6}]
+set drain_bottom [expr {$m3_y + $m3_height + 0.6}]
+set drain_top [expr {$drain_bottom + $bus_width}]
+set ring_top [expr {$drain_top + 0.4 + $ring}]
 
 mos sg13_lv_nmos M3 $m3_x $m3_y $m3_w $m3_l $m3_nf
 dummy sg13_lv_nmos D1 $left_dummy $m3_y $finger $m3_l
@@ -154,39 +163,60 @@ tie_ring psd psc 0 $block_y $ring_right $ring_top $ring \
 rect m1 [expr {$ring / 2}] [expr {$m3_y + 0.8}] $left_dummy [expr {$m3_y + 1.4}]
 rect m1 [expr {$right_dummy + $dummy_width}] [expr {$m3_y + 0.8}] [expr {$ring_right - $ring / 2}] [expr {$m3_y + 1.4}]
 
-# drains down to vdd, sources up to rfout. the end columns are drains, so
-# the larger junction sits on vdd.
-rect m2 $m3_x $drain_bottom [expr {$m3_x + $m3_width}] $drain_top
+# sources down to rfout, drains up to vdd, each through vias at the end of
+# its column. the end columns are drains, so the larger junction sits on
+# vdd, and only the source columns face the gate bar below.
 rect m2 $m3_x $source_bottom [expr {$m3_x + $m3_width}] $source_top
+rect m2 $m3_x $drain_bottom [expr {$m3_x + $m3_width}] $drain_top
+set column_top [expr {$m3_y + $finger + 0.3}]
+set column_bottom [expr {$m3_y + 0.44}]
+set cut [expr {0.41 * $column_vias - 0.21}]
 for {set i 0} {$i <= $m3_nf} {incr i} {
     set x [expr {$m3_x + $pitch * $i + 0.05}]
     if {$i % 2 == 0} {
-        rect m2 $x $drain_top [expr {$x + 0.2}] [expr {$m3_y + $finger + 0.34}]
+        set via_top [expr {$column_top - 0.045}]
+        rect via1 $x [expr {$via_top - $cut}] [expr {$x + 0.2}] $via_top
+        rect m2 $x [expr {$via_top - $cut - 0.045}] [expr {$x + 0.2}] $drain_bottom
     } else {
-        rect m2 $x [expr {$m3_y + 0.4}] [expr {$x + 0.2}] $source_bottom
+        set via_bottom [expr {$column_bottom + 0.045}]
+        rect via1 $x $via_bottom [expr {$x + 0.2}] [expr {$via_bottom + $cut}]
+        rect m2 $x $source_top [expr {$x + 0.2}] [expr {$via_bottom + $cut + 0.045}]
     }
 }
 
-# net g: gate, Cc bottom plates and Rb
+# net g: gate, Cc bottom plate and Rb
 rect m1 $gate_left $tap_y $gate_right [expr {$m3_y + 0.23}]
 stack 1 5 $gate_left $tap_y $gate_right [expr {$tap_y + 1.0}]
-rect m5 $gate_left [expr {$cc_top - 0.6}] $gate_right $tap_y
+rect m5 $gate_left [expr {$plate_top - 0.6}] $gate_right $tap_y
 rect m2 $gate_left [expr {$rb_pad_y - 0.3}] [expr {$rb_g_x + 0.3}] [expr {$rb_pad_y + 0.3}]
 
-# Rb to vdd, and its guard ring to the tie ring
-rect m2 [expr {$rb_vdd_x - 0.3}] [expr {$rb_pad_y - 0.3}] [expr {$rb_vdd_x + 0.3}] $drain_top
+# Rb's guard ring to the tie ring
 set rb_middle [expr {([lindex $rb 0] + [lindex $rb 2]) / 2}]
 rect m1 [expr {$rb_middle - 0.5}] [expr {[lindex $rb 3] - 0.68}] [expr {$rb_middle + 0.5}] [expr {$block_y + $ring}]
 
+# Rb up to the vdd bus on metal3, outside the ring
+set riser [expr {$ring_right + 0.5}]
+rect m2 [expr {$rb_vdd_x - 0.3}] [expr {$rb_pad_y - 0.3}] [expr {$riser + 1.0}] [expr {$rb_pad_y + 0.3}]
+stack 2 3 $riser [expr {$rb_pad_y - 0.3}] [expr {$riser + 1.0}] [expr {$rb_pad_y + 0.3}]
+rect m3 $riser [expr {$rb_pad_y - 0.3}] [expr {$riser + 1.0}] $drain_top
+rect m2 [expr {$m3_x + $m3_width}] $drain_bottom [expr {$riser + 1.0}] $drain_top
+stack 2 3 $riser $drain_bottom [expr {$riser + 1.0}] $drain_top
+
+# rfout out to the right edge and down to the shield
+set link [expr {$riser + 1.5}]
+set right [expr {$link + 2.0}]
+rect m2 [expr {$m3_x + $m3_width}] $source_bottom $right $source_top
+rect m2 $link [expr {$shield_top - 2.0}] $right $source_top
+rect m1 [expr {$shield_right - 1.0}] [expr {$shield_top - 2.0}] $right $shield_top
+stack 1 2 $link [expr {$shield_top - 1.8}] $right [expr {$shield_top - 0.2}]
+
 # ports
-set right [expr {max($ring_right, [lindex $rb 2], [lindex $cc 2])}]
-rect m2 [expr {$m3_x + $m3_width}] $drain_bottom $right $drain_top
-pin vdd m2 [expr {$right - 0.5}] $drain_bottom $right $drain_top
-rect m2 $m3_x $source_top [expr {$m3_x + $m3_width}] $ring_top
-pin rfout m2 $m3_x [expr {$ring_top - 0.5}] [expr {$m3_x + $m3_width}] $ring_top
+pin rfout m2 [expr {$right - 0.5}] $source_bottom $right $source_top
+rect m2 $m3_x $drain_top [expr {$m3_x + $m3_width}] $ring_top
+pin vdd m2 $m3_x [expr {$ring_top - 0.5}] [expr {$m3_x + $m3_width}] $ring_top
 pin vss m1 0 [expr {$block_y + 1.0}] $ring [expr {$block_y + 2.0}]
 set z_y [expr {[lindex $cc 1] + 0.9 + $cc_side / 2}]
-rect m6 0 [expr {$z_y - 1.0}] 1.0 [expr {$z_y + 1.0}]
+rect m6 0 [expr {$z_y - 1.0}] [expr {[lindex $cc 0] + 1.64}] [expr {$z_y + 1.0}]
 pin z m6 0 [expr {$z_y - 1.0}] 0.5 [expr {$z_y + 1.0}]
 
 finish aruwa_buffer

@@ -13,7 +13,15 @@ set cg_side 25.8
 set cg_columns 2
 set cg_rows 2
 
+# contacts cover part of each finger's width (%), which shortens the run of
+# drain metal beside source metal, and each column ends in two vias
+set m1_coverage 50
+set m2_coverage 35
+set column_vias 2
+
+# M2 carries under 1 mA, so its buses are narrow
 set bus_width 4.0
+set m2_bus_width 1.0
 set ring 0.6
 
 proc snap {value} {
@@ -40,13 +48,16 @@ proc place {device name x y settings} {
     return $bounds
 }
 
-# fingers share drains, gates joined on metal1 above and below. x is the
-# left edge of the diffusion, which the pmos generator insets by its well.
-proc mos {device name x y w l nf} {
+# fingers share drains, gates joined on metal1 below only, since a top gate
+# bar loads the upper columns more than its halving of the gate resistance
+# is worth. x is the left edge of the diffusion, which the pmos generator
+# insets by its well.
+proc mos {device name x y w l nf coverage} {
     set finger [expr {double($w) / $nf}]
     set well [expr {$device eq "sg13_lv_pmos" ? 0.31 : 0}]
     return [place $device $name [expr {$x - $well}] $y \
-        [list w $finger l $l nf $nf conn_gates 1 gate_ring 0 viagate 0]]
+        [list w $finger l $l nf $nf conn_gates 1 gate_ring 0 viagate 0 \
+            viasrc 0 viadrn 0 diffcov $coverage topc 0]]
 }
 
 # one finger, gate, source and drain shorted under a metal1 plate
@@ -112,11 +123,15 @@ proc finish {cell} {
 }
 
 # a multi-finger device with a dummy at each end, its buses and its tie
-# ring. the even columns go to the upper bus and the odd ones to the lower,
-# and the gate leaves through a gap in the bottom of the ring. a pmos sits
-# in an n-well with an n-tap ring, inside a substrate tie ring of its own.
-proc block {device name x y w l nf} {
-    global ring bus_width
+# ring, and the gate leaving through a gap in the bottom of the ring. a
+# pmos sits in an n-well with an n-tap ring, inside a substrate tie ring of
+# its own. the columns of parity upper go up and the others down, each
+# through vias at its own end of the column, so that drain and source
+# columns run side by side over the contacted length alone. when stacked
+# is set, the upper columns climb to a metal5 bar over the device instead
+# of a bus above it.
+proc block {device name x y w l nf coverage bus_width stacked upper} {
+    global ring column_vias
     set finger [expr {double($w) / $nf}]
     set pitch [expr {$l + 0.38}]
     set width [expr {$pitch * $nf + 0.3}]
@@ -124,6 +139,7 @@ proc block {device name x y w l nf} {
     set dummy_width [expr {$pitch + 0.3}]
     set pmos [expr {$device eq "sg13_lv_pmos"}]
     set well_gap [expr {$pmos ? $ring + 1.5 : 0}]
+    set high_width [expr {$stacked ? 0.6 : $bus_width}]
 
     set x0 [expr {$x + $well_gap}]
     set y0 [expr {$y + $well_gap}]
@@ -131,14 +147,14 @@ proc block {device name x y w l nf} {
     set low_top [expr {$low_bottom + $bus_width}]
     set device_y [expr {$low_top + 0.6}]
     set high_bottom [expr {$device_y + $height + 0.6}]
-    set high_top [expr {$high_bottom + $bus_width}]
+    set high_top [expr {$high_bottom + $high_width}]
     set ring_top [expr {$high_top + 0.4 + $ring}]
     set left_dummy [expr {$x0 + $ring + 0.6}]
     set device_x [expr {$left_dummy + $dummy_width + 0.3}]
     set right_dummy [expr {$device_x + $width + 0.3}]
     set ring_right [expr {$right_dummy + $dummy_width + 0.6 + $ring}]
 
-    mos $device $name $device_x $device_y $w $l $nf
+    mos $device $name $device_x $device_y $w $l $nf $coverage
     dummy $device ${name}_dummy_left $left_dummy $device_y $finger $l
     dummy $device ${name}_dummy_right $right_dummy $device_y $finger $l
 
@@ -157,18 +173,46 @@ proc block {device name x y w l nf} {
     set link_top [expr {$device_y + 1.4}]
     rect m1 [expr {$x0 + $ring / 2}] $link_bottom $left_dummy $link_top
     rect m1 [expr {$right_dummy + $dummy_width}] $link_bottom [expr {$ring_right - $ring / 2}] $link_top
+    rect m1 $gate_left $y $gate_right [expr {$device_y + 0.23}]
 
-    rect m2 $device_x $low_bottom [expr {$device_x + $width}] $low_top
-    rect m2 $device_x $high_bottom [expr {$device_x + $width}] $high_top
+    # metal1 only over the contacts, stretched to the column's own end
+    set middle [expr {$device_y + 0.37 + $finger / 2}]
+    set contacted [expr {($finger - 0.14) * $coverage / 100.0}]
+    set contact_top [expr {$middle + $contacted / 2}]
+    set contact_bottom [expr {$middle - $contacted / 2}]
+    set cut [expr {0.41 * $column_vias - 0.21}]
+    set high_via [expr {$device_y + $finger + 0.255 - $cut}]
+    set low_via [expr {$device_y + 0.485}]
     for {set i 0} {$i <= $nf} {incr i} {
         set column [expr {$device_x + $pitch * $i + 0.05}]
-        if {$i % 2 == 0} {
-            rect m2 $column [expr {$device_y + 0.4}] [expr {$column + 0.2}] $high_bottom
+        set metal [expr {$column - 0.03}]
+        if {$i % 2 == $upper} {
+            rect m1 $metal $contact_top [expr {$metal + 0.26}] [expr {$device_y + $finger + 0.3}]
+            rect via1 $column $high_via [expr {$column + 0.2}] [expr {$high_via + $cut}]
+            if {$stacked} {
+                foreach level {2 3 4} {
+                    rect m$level $column [expr {$high_via - 0.1}] [expr {$column + 0.2}] [expr {$high_via + $cut + 0.045}]
+                    rect via$level $column $high_via [expr {$column + 0.2}] [expr {$high_via + $cut}]
+                }
+            } else {
+                rect m2 $column [expr {$high_via - 0.045}] [expr {$column + 0.2}] $high_bottom
+            }
         } else {
-            rect m2 $column $low_top [expr {$column + 0.2}] [expr {$device_y + $finger + 0.34}]
+            rect m1 $metal [expr {$device_y + 0.44}] [expr {$metal + 0.26}] $contact_bottom
+            rect via1 $column $low_via [expr {$column + 0.2}] [expr {$low_via + $cut}]
+            rect m2 $column $low_top [expr {$column + 0.2}] [expr {$low_via + $cut + 0.045}]
         }
     }
-    rect m1 $gate_left $y $gate_right [expr {$device_y + 0.23}]
+
+    # buses, or the bar in place of the upper one
+    rect m2 $device_x $low_bottom [expr {$device_x + $width}] $low_top
+    if {$stacked} {
+        set high_bottom [expr {$high_via + $cut / 2 - 0.95}]
+        set high_top [expr {$high_bottom + 1.9}]
+        rect m5 [expr {$device_x - 0.6}] $high_bottom [expr {$device_x + $width + 0.6}] $high_top
+    } else {
+        rect m2 $device_x $high_bottom [expr {$device_x + $width}] $high_top
+    }
 
     return [dict create left $x bottom $y right $outer_right top $outer_top \
         inner_right $ring_right inner_top $ring_top \
@@ -208,8 +252,9 @@ set caps_top [expr {max([lindex $cg1 3], [lindex $cg2 3])}]
 set channel [expr {$caps_top + 1.2}]
 set row [expr {$caps_top + 4.6}]
 
-# input device M1 above Cg1
-set m1 [block sg13_lv_nmos M1 0 $row $m1_w $m1_l $m1_nf]
+# input device M1 above Cg1. its drains on x climb to the bar, and x
+# takes the inner columns, which keeps it clear of the dummies.
+set m1 [block sg13_lv_nmos M1 0 $row $m1_w $m1_l $m1_nf $m1_coverage $bus_width 1 1]
 set gate [dict get $m1 gate_left]
 stack 1 6 $gate $channel [expr {$gate + 2.0}] [expr {$channel + 2.0}]
 rect m1 $gate $channel [expr {$gate + 0.6}] $row
@@ -229,7 +274,7 @@ rect m6 $feed [expr {$low_bottom - 0.5}] [expr {[lindex $cin 0] + 1.5}] [expr {$
 rect m5 [expr {[lindex $cin 0] + 1.0}] [expr {$caps_top - 0.5}] [expr {[lindex $cin 0] + 3.0}] [expr {[lindex $cin 1] + 0.6}]
 
 # fold device M2 above Cg2
-set m2 [block sg13_lv_pmos M2 [expr {[lindex $cg2 0] + 1.0}] $row $m2_w $m2_l $m2_nf]
+set m2 [block sg13_lv_pmos M2 [expr {[lindex $cg2 0] + 1.0}] $row $m2_w $m2_l $m2_nf $m2_coverage $m2_bus_width 0 0]
 set gate [dict get $m2 gate_left]
 stack 1 6 $gate $channel [expr {$gate + 2.0}] [expr {$channel + 2.0}]
 rect m1 $gate $channel [expr {$gate + 0.6}] $row
@@ -247,8 +292,9 @@ rect via1 [dict get $m2 device_left] [expr {$well_ring + 0.15}] [dict get $m2 de
 # Ce on y, beside the top of M2
 set y_left [expr {([dict get $m2 device_left] + [dict get $m2 device_right]) / 2 - 2.0}]
 set y_bottom [dict get $m2 high_bottom]
-stack 2 7 $y_left $y_bottom [expr {$y_left + 4.0}] $high_top
-set ce [place cap_cmim Ce [expr {[dict get $m2 right] + 1.5}] [expr {$high_top - $ce_side - 1.2}] [list w $ce_side l $ce_side]]
+# topvia2 needs 1.9 um, more than the narrow bus
+stack 2 7 $y_left $y_bottom [expr {$y_left + 4.0}] [expr {max($high_top, $y_bottom + 2.0)}]
+set ce [place cap_cmim Ce [expr {[dict get $m2 right] + 1.5}] [expr {($y_bottom + $high_top - $ce_side) / 2 - 0.6}] [list w $ce_side l $ce_side]]
 set ce_middle [expr {([lindex $ce 1] + [lindex $ce 3]) / 2}]
 rect m6 $y_left [expr {$ce_middle - 0.82}] [expr {([lindex $ce 0] + [lindex $ce 2]) / 2}] [expr {$ce_middle + 0.82}]
 set strap [expr {[lindex $ce 0] + 0.2}]
@@ -268,10 +314,10 @@ rect m1 [expr {[dict get $m2 right] - $ring / 2}] [expr {$row + 0.2}] [expr {$rl
 # ports
 set top [expr {max([dict get $m1 top], [dict get $m2 top], $rl_top) + 1.0}]
 set right [expr {max([lindex $cg2 2], $rl_right)}]
-set x_left [expr {([dict get $m1 device_left] + [dict get $m1 device_right]) / 2 - 2.0}]
-stack 2 7 $x_left [dict get $m1 high_bottom] [expr {$x_left + 4.0}] [dict get $m1 high_top]
-rect m7 $x_left [dict get $m1 high_bottom] [expr {$x_left + 4.0}] $top
-pin x m7 $x_left [expr {$top - 0.5}] [expr {$x_left + 4.0}] $top
+set x_left [expr {([dict get $m1 device_left] + [dict get $m1 device_right]) / 2 - 1.0}]
+stack 5 7 $x_left [dict get $m1 high_bottom] [expr {$x_left + 2.0}] [dict get $m1 high_top]
+rect m7 $x_left [dict get $m1 high_bottom] [expr {$x_left + 2.0}] $top
+pin x m7 $x_left [expr {$top - 0.5}] [expr {$x_left + 2.0}] $top
 rect m7 $y_left $y_bottom [expr {$y_left + 4.0}] $top
 pin y m7 $y_left [expr {$top - 0.5}] [expr {$y_left + 4.0}] $top
 rect m2 [expr {$rl_x - 0.5}] [expr {$rl_top - 1.5}] [expr {$rl_x + 0.5}] $top

@@ -25,7 +25,7 @@ C {devices/iopin.sym} -300 -120 0 0 {name=p5 lab=vg1}
 C {devices/iopin.sym} -300 -90 0 0 {name=p6 lab=vg2}
 C {devices/iopin.sym} -300 -60 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=100u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X
-as=19.0p ad=19.6p ps=119.0u pd=123.6u
+as=19.6p ad=19.0p ps=123.6u pd=119.0u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vg1}

@@ -114,23 +114,53 @@ aruwa_stage and aruwa_buffer are drawn by Magic scripts in `layout/`, which plac
 generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd) and wire them with plain paint and vias. Every
 device size is a variable at the top of its script. M1, M2 and M3 have 2 um fingers and a shorted dummy
 finger at each end, and sit inside substrate tie rings. M2 has its own n-well with an n-tap ring on y, its
-bulk. The wide buses of M1, M2 and M3 are 4 um of Metal2, for up to 8 mA in M1 and 9 mA in M3 at the fast
-hot corner. The coil terminals x and y are on TopMetal2, and every port is labelled on metal at the cell
-edge.
+bulk. The coil terminals x and y are on TopMetal2, and every port is labelled on metal at the cell edge.
 
-In aruwa_buffer the two Cc units stand in one column with their top plates on z. Rb lies across the cell
-between Cc and M3, and M3's drain bus is the lower of its two, so that Rb's ends reach the gate wire and
-the vdd bus directly. The end columns of M3 are drains, which puts the larger junction on vdd.
+The finger columns of M1, M2 and M3 carry Metal1 over their contacts only. Each column leaves through two
+vias at its own end, drains on one side of the device and sources on the other, so that drain and source
+metal run side by side only over the contacted length. The contacts cover 50% of each finger's width in M1,
+35% in M2 and all of it in M3. The gates are joined by a Metal1 bar below the fingers alone. The drains of
+M1 on x climb through stacked vias to a 1.9 um Metal5 bar over the device, and x takes the inner columns, so
+that its junction is the smaller one and no x column faces a dummy. The remaining buses of M1 and M3 are
+4 um of Metal2, for up to 8 mA in M1 and 9 mA in M3 at the fast hot corner. Those of M2, which carries under
+1 mA, are 1 um wide.
+
+In aruwa_buffer Cc is one 25.8 um unit with its top plate on z. A Metal1 shield on rfout lies under its bottom
+plate and 1.4 um past it, so that the plate's capacitance goes to the follower's output, which follows g,
+rather than to the substrate. The shield is 29.8 um wide, under the 30 um at which Metal1 needs slits. M3
+has its source bus (rfout) below the device and its drain bus (vdd) above, so that only source columns face
+the gate bar. Rb lies across the cell between the shield and M3, and its vdd end reaches the drain bus on
+Metal3 outside the tie ring. The end columns of M3 are drains, which puts the larger junction on vdd.
 
 | cell | devices | size | area | budget | Magic DRC | rule script | KLayout DRC | LVS | wiring |
 |---|---|---|---|---|---|---|---|---|---|
-| aruwa_stage | M1 w=100u ng=50, M2 w=60u ng=30, RL w=2u l=4.75u | 111.2 x 78.9 um | 8778 um2 | 9500 um2 | 0 errors | 0 violations | 0 errors | match | 160.4 fF |
-| aruwa_buffer | M3 w=80u ng=40, Cc 2 x 25.8 um, Rb w=0.5u l=19.2u | 27.0 x 72.5 um | 1957 um2 | 2100 um2 | 0 errors | 0 violations | 0 errors | match | 80.2 fF |
+| aruwa_stage | M1 w=100u ng=50, M2 w=60u ng=30, RL w=2u l=4.75u | 111.2 x 72.9 um | 8111 um2 | 8500 um2 | 0 errors | 0 violations | 0 errors | match | 102.5 fF |
+| aruwa_buffer | M3 w=80u ng=40, Cc 25.8 um, Rb w=0.5u l=19.2u | 30.8 x 47.1 um | 1449 um2 | 1550 um2 | 0 errors | 0 violations | 0 errors | match | 92.1 fF |
 
 The figures are from `make layout-drc`, `make rules` and `signoff run` (signoff 1.6c) on
 `signoff/aruwa_stage.toml` and `signoff/aruwa_buffer.toml`, where wiring is the pex figure
 CELL.wiring_fF. The same run of `signoff/aruwa_buffer.toml` passes its faults check. The MOS junction
 areas and perimeters in both schematics are those of the extracted layout.
+
+The wiring capacitance between the RF nets is the sum of the `Cw` lines for each pair in the netlists that
+`signoff extract signoff/aruwa_stage.toml` and `signoff extract signoff/aruwa_buffer.toml` write:
+
+| nets | capacitance |
+|---|---|
+| rfin to x | 9.0 fF |
+| x to vss, to vg1 | 3.4 fF, 1.4 fF |
+| y to z | 5.8 fF |
+| y to vss, to vg2 | 3.9 fF, 4.4 fF |
+| z to vss, to vg2 | 2.8 fF, 1.9 fF |
+| g to rfout | 10.9 fF |
+| g to vss, to vdd | 8.0 fF, 1.8 fF |
+| z to vss in aruwa_buffer | 3.3 fF |
+| rfout to vss, to vdd | 41.3 fF, 13.2 fF |
+
+With the shield, g keeps 8.0 fF to vss, from M3's gate bar and gate poly, the gate wire, Rb's end and the
+edge of Cc's bottom plate beyond the shield. Magic also reports the body of each rppd as a floating net with
+1.6 fF (RL) and 3.1 fF (Rb) to vss. The extraction holds capacitance only, so neither the partial contact
+coverage nor the one-sided gate bar adds resistance in simulation.
 
 The cap_cmim generator draws sides of 2 to 30 um only. Cg1 and Cg2 are therefore each an array of four
 25.8 um units, written as m=4 in the schematic, which gives 4.010 pF in ngspice at typical against 4.002 pF
@@ -142,8 +172,10 @@ Magic's IHP output leaves EXTBlock off every rppd, so `tools/add_extblock.py` ad
 Magic has written it. Without it the kit's extraction finds no resistor.
 
 Each cell's configuration of kind analog holds its area row only. `signoff run` passes drc, lvs, pex and
-the area row, but reports its spec check as an error ("no binding row is measured by a bench"), so both
-configurations end in `SIGNOFF FAIL`. `signoff/aruwa.toml` does not yet simulate either extraction.
+the area row, but reports its spec check as an error ("no binding row is measured by a bench"), which
+stands in `signoff/pending`, so both configurations end in `SIGNOFF OPEN`. `signoff/aruwa.toml` simulates
+both extractions through their `layout` keys. With them `signoff sim signoff/aruwa.toml sparam --corner tt`
+reads S21 of 10.79, 9.33 and 6.22 dB at 3.1, 6 and 8 GHz at code 15.
 
 ## Layout rule script
 
