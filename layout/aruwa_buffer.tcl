@@ -6,8 +6,10 @@ set cc_side 25.8
 set rb_w 0.5
 set rb_l 19.2
 
+# each column ends in four vias, which spare its metal1 most of the
+# follower's 9 mA
 set bus_width 4.0
-set column_vias 2
+set column_vias 4
 set shield_overhang 1.4
 set ring 0.6
 

@@ -116,14 +116,15 @@ device size is a variable at the top of its script. M1, M2 and M3 have 2 um fing
 finger at each end, and sit inside substrate tie rings. M2 has its own n-well with an n-tap ring on y, its
 bulk. The coil terminals x and y are on TopMetal2, and every port is labelled on metal at the cell edge.
 
-The finger columns of M1, M2 and M3 carry Metal1 over their contacts only. Each column leaves through two
-vias at its own end, drains on one side of the device and sources on the other, so that drain and source
-metal run side by side only over the contacted length. The contacts cover 50% of each finger's width in M1,
-35% in M2 and all of it in M3. The gates are joined by a Metal1 bar below the fingers alone. The drains of
-M1 on x climb through stacked vias to a 1.9 um Metal5 bar over the device, and x takes the inner columns, so
-that its junction is the smaller one and no x column faces a dummy. The remaining buses of M1 and M3 are
-4 um of Metal2, for up to 8 mA in M1 and 9 mA in M3 at the fast hot corner. Those of M2, which carries under
-1 mA, are 1 um wide.
+The finger columns of M1, M2 and M3 carry Metal1 over their contacts only. Each column leaves through vias
+at its own end, drains on one side of the device and sources on the other, so that drain and source metal
+run side by side only over the contacted length. The columns of M1 and M2 end in two vias, and those of M3
+in four, which keeps most of the follower's current out of their Metal1. The contacts cover 50% of each
+finger's width in M1, 35% in M2 and all of it in M3. The gates are joined by a Metal1 bar below the fingers
+alone. The drains of M1 on x climb through stacked vias to a 1.9 um Metal5 bar over the device, and x takes
+the inner columns, so that its junction is the smaller one and no x column faces a dummy. The remaining
+buses of M1 and M3 are 4 um of Metal2, for up to 8 mA in M1 and 9 mA in M3 at the fast hot corner. Those of
+M2, which carries under 1 mA, are 1 um wide.
 
 In aruwa_buffer Cc is one 25.8 um unit with its top plate on z. A Metal1 shield on rfout lies under its bottom
 plate and 1.4 um past it, so that the plate's capacitance goes to the follower's output, which follows g,
@@ -135,7 +136,7 @@ Metal3 outside the tie ring. The end columns of M3 are drains, which puts the la
 | cell | devices | size | area | budget | Magic DRC | rule script | KLayout DRC | LVS | wiring |
 |---|---|---|---|---|---|---|---|---|---|
 | aruwa_stage | M1 w=100u ng=50, M2 w=60u ng=30, RL w=2u l=4.75u | 111.2 x 72.9 um | 8111 um2 | 8500 um2 | 0 errors | 0 violations | 0 errors | match | 102.5 fF |
-| aruwa_buffer | M3 w=80u ng=40, Cc 25.8 um, Rb w=0.5u l=19.2u | 30.8 x 47.1 um | 1449 um2 | 1550 um2 | 0 errors | 0 violations | 0 errors | match | 92.1 fF |
+| aruwa_buffer | M3 w=80u ng=40, Cc 25.8 um, Rb w=0.5u l=19.2u | 30.8 x 47.1 um | 1449 um2 | 1550 um2 | 0 errors | 0 violations | 0 errors | match | 99.1 fF |
 
 The figures are from `make layout-drc`, `make rules` and `signoff run` (signoff 1.6c) on
 `signoff/aruwa_stage.toml` and `signoff/aruwa_buffer.toml`, where wiring is the pex figure
@@ -155,7 +156,7 @@ The wiring capacitance between the RF nets is the sum of the `Cw` lines for each
 | g to rfout | 10.9 fF |
 | g to vss, to vdd | 8.0 fF, 1.8 fF |
 | z to vss in aruwa_buffer | 3.3 fF |
-| rfout to vss, to vdd | 41.3 fF, 13.2 fF |
+| rfout to vss, to vdd | 41.3 fF, 20.0 fF |
 
 With the shield, g keeps 8.0 fF to vss, from M3's gate bar and gate poly, the gate wire, Rb's end and the
 edge of Cc's bottom plate beyond the shield. Magic also reports the body of each rppd as a floating net with
@@ -175,7 +176,7 @@ Each cell's configuration of kind analog holds its area row only. `signoff run` 
 the area row, but reports its spec check as an error ("no binding row is measured by a bench"), which
 stands in `signoff/pending`, so both configurations end in `SIGNOFF OPEN`. `signoff/aruwa.toml` simulates
 both extractions through their `layout` keys. With them `signoff sim signoff/aruwa.toml sparam --corner tt`
-reads S21 of 10.79, 9.33 and 6.22 dB at 3.1, 6 and 8 GHz at code 15.
+reads S21 of 10.79, 9.32 and 6.19 dB at 3.1, 6 and 8 GHz at code 15.
 
 ## Layout rule script
 
