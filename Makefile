@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 SIM := signoff sim signoff/aruwa.toml
-LAYOUT_CELLS := aruwa_stage aruwa_buffer
+LAYOUT_CELLS := aruwa_stage aruwa_buffer aruwa_dac
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON := $(or $(PYTHON_EXE),python3)
 
@@ -37,6 +37,8 @@ build/gds/%.gds: layout/%.tcl tools/add_extblock.py
 	$(MAGIC) $< </dev/null >build/gds/$*.log 2>&1
 	@test -s $@ || { tail -20 build/gds/$*.log; echo "magic wrote no $@"; exit 1; }
 	$(PYTHON) tools/add_extblock.py $@
+
+build/gds/aruwa_dac.gds: tools/dac_sizes.tcl
 
 layout-drc: layout
 	@for cell in $(LAYOUT_CELLS); do \

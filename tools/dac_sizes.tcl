@@ -12,3 +12,12 @@ set filter_width 0.5
 set filter_length 19.0
 set decouple_side 20.0
 set decouple_vbn_units 8
+set inverter_n_width 0.5
+set inverter_p_width 1.0
+set pass_width 1.0
+set pulldown_width 0.5
+set switch_length 0.13
+
+# layout only
+set dummy_fingers 4
+set rfout_bus_width 4.0

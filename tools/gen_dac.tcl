@@ -14,7 +14,7 @@ mos nmos mreference 0 -700 iref iref vss [expr {$reference_fingers * $cell_finge
 note 80 -760 "one cell finger, diode, cell current [expr {$cell_fingers / $reference_fingers}] x iref"
 resistor rfilter 500 -700 iref vbn $filter_width $filter_length
 note 440 -800 "10 k with cdecouple_vbn, corner near 4 MHz"
-capacitor cdecouple_vbn 900 -700 vbn vss $decouple_side $decouple_vbn_units
+capacitor cdecouple_vbn 900 -700 vss vbn $decouple_side $decouple_vbn_units
 note 840 -800 "0.6 pF units against cgd feedthrough from rfout"
 
 # output cells, one instance each
@@ -42,16 +42,16 @@ foreach {group gate cells} $groups {
 set bit 0
 foreach cells $bit_cells {
     set x [expr {1800 + 700 * $bit}]
-    mos nmos minverter_n_bit$bit $x -700 trim${bit}_b trim$bit vss 0.5 0.13 1
-    mos pmos minverter_p_bit$bit $x -900 trim${bit}_b trim$bit vdd 1.0 0.13 1
-    mos nmos mpass_n_bit$bit [expr {$x + 260}] -900 gate$bit trim$bit vbn 1.0 0.13 1
-    mos pmos mpass_p_bit$bit [expr {$x + 260}] -700 gate$bit trim${bit}_b vbn 1.0 0.13 1
-    mos nmos mpulldown_bit$bit [expr {$x + 260}] -500 gate$bit trim${bit}_b vss 0.5 0.13 1
-    capacitor cdecouple_bit$bit [expr {$x + 480}] -700 gate$bit vss $decouple_side [expr {$cells / 2}]
+    mos nmos minverter_n_bit$bit $x -700 trim${bit}_b trim$bit vss $inverter_n_width $switch_length 1
+    mos pmos minverter_p_bit$bit $x -900 trim${bit}_b trim$bit vdd $inverter_p_width $switch_length 1
+    mos nmos mpass_n_bit$bit [expr {$x + 260}] -900 gate$bit trim$bit vbn $pass_width $switch_length 1
+    mos pmos mpass_p_bit$bit [expr {$x + 260}] -700 gate$bit trim${bit}_b vbn $pass_width $switch_length 1
+    mos nmos mpulldown_bit$bit [expr {$x + 260}] -500 gate$bit trim${bit}_b vss $pulldown_width $switch_length 1
+    capacitor cdecouple_bit$bit [expr {$x + 480}] -700 vss gate$bit $decouple_side [expr {$cells / 2}]
     incr bit
 }
 note 1800 -1020 "minimum switches, no dc current through them"
-note 2200 -820 "0.3 pF for each cell"
+note 2200 -820 "0.3 pF for each cell, top plates on vss"
 schematic_close
 
 symbol_write [file join $root xschem $cell.sym] $ports $inputs {
