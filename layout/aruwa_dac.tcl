@@ -42,7 +42,7 @@ proc port_label {net layer x1 y1 x2 y2} {
 }
 
 # one generated device, its diffusion's left edge at x and its gate bar's bottom at y
-proc mos {name type finger length fingers x y} {
+proc mos {name type finger length fingers x y {cover 100}} {
     global column_edge active_from_bottom poly_past_active well_margin
     set params [sg13g2::sg13_lv_${type}_defaults]
     dict set params w $finger
@@ -55,6 +55,7 @@ proc mos {name type finger length fingers x y} {
     dict set params viadrn 0
     dict set params viagate 0
     dict set params doports 0
+    dict set params diffcov $cover
     set offset [expr {$type eq "pmos" ? $well_margin : 0}]
     box values [snap [expr {$x - $offset}]]um [snap $y]um [snap [expr {$x - $offset}]]um [snap $y]um
     magic::gencell sg13g2::sg13_lv_$type $name {*}$params
@@ -87,7 +88,7 @@ proc add_drop {net x y_from row} {
 # one row: a channel of metal3 tracks, the devices, a tie strip on top.
 # the nets in over rise through stacked vias to a metal4 strap along the
 # middle of the devices, which keeps them clear of the tracks.
-# device: name type finger length fingers gap even_net odd_net gate_net ?tie_side?
+# device: name type finger length fingers gap even_net odd_net gate_net ?tie_side? ?contact_cover?
 proc build_row {row devices x0 y0 kind strap_net strap_height track_nets {over {}} {over_width 0}} {
     global tracks straps track_height track_space contact_inset
     set y $y0
@@ -104,9 +105,12 @@ proc build_row {row devices x0 y0 kind strap_net strap_height track_nets {over {
     set over_x [dict create]
     set top $device_y
     foreach device $devices {
-        lassign $device name type finger length fingers gap even odd gate side
+        lassign $device name type finger length fingers gap even odd gate side cover
+        if {$cover eq ""} {
+            set cover 100
+        }
         set x [expr {$x + $gap}]
-        set info [mos $name $type $finger $length $fingers $x $device_y]
+        set info [mos $name $type $finger $length $fingers $x $device_y $cover]
         dict set info nets [list $even $odd $gate $side]
         lappend placed $info
         set top [expr {max($top, [dict get $info top])}]
@@ -128,7 +132,7 @@ proc build_row {row devices x0 y0 kind strap_net strap_height track_nets {over {
         foreach column $columns {
             set net [expr {$k % 2 ? $odd : $even}]
             if {$net eq $strap_net} {
-                rect m1 [expr {$column - 0.13}] $contact_bottom [expr {$column + 0.13}] $strap_bottom
+                rect m1 [expr {$column - 0.13}] $middle [expr {$column + 0.13}] $strap_bottom
             } elseif {$net in $over} {
                 foreach layer {via1 via2 via3} {
                     via_at $layer $column $middle
@@ -344,7 +348,7 @@ for {set r 0} {$r < $rows} {incr r} {
             incr active
         }
         lappend devices [list $name nmos $cell_finger $cell_length $cell_fingers 0.6 \
-                             vss $drain [dict get $group_gate $group]]
+                             vss $drain [dict get $group_gate $group] "" $cell_contact_cover]
     }
     lappend devices [list dummy_right_$r nmos $cell_finger $cell_length $dummy_fingers 0.6 vss vss vss right]
     set info [build_row array$r $devices $rows_left $y nmos vss 2.0 $gate_nets rfout [strap_width $active]]
@@ -499,7 +503,8 @@ foreach {net head} [list iref $head_low vbn $head_high] {
 }
 rect m1 $resistor_x [expr {$ring_bottom + 0.5}] [expr {$resistor_x + 2.0}] [expr {$resistor_bottom + 0.1}]
 
-# decoupling caps above the ring, top plates on vss. every unit is a single
+# decoupling caps over the switches, clear of the rfout straps, top plates
+# on vss. every unit is a single
 # 20 um square, because the generator's nx and ny arrays grow away from the
 # box and leave their plates unjoined.
 if {$decouple_side < 2.0 || $decouple_side > 30.0} {
@@ -517,12 +522,13 @@ set last_row [expr {([llength $cap_units] - 1) / $cap_columns * $cap_columns}]
 set tail [lrange $cap_units $last_row end]
 set cap_units [list {*}[lrange $cap_units 0 [expr {$last_row - 1}]] {*}[lsort -dictionary $tail]]
 
-set cap_bottom [expr {$ring_top + 1.2}]
+lassign [dict get [lindex $array_rows end] strap] island_bottom island_top
+set island [expr {$island_bottom + 1.1}]
+set cap_bottom [expr {$island_top + 1.2}]
 set params [sg13g2::cap_cmim_defaults]
 dict set params w $decouple_side
 dict set params l $decouple_side
 dict set params doports 0
-set island [expr {$ring_top - $ring_width / 2.0}]
 set cell_top $ring_top
 set k 0
 set previous ""
@@ -554,8 +560,8 @@ foreach net $cap_units {
         rect m5 [expr {$x - 0.25}] [expr {$y0 - 0.55}] [expr {$x + 0.25}] [expr {$y0 + 0.3}]
         via_at via4 $x $gap_y
         rect m4 [expr {$cx - 0.3}] [expr {$gap_y - 0.15}] [expr {$x + 0.15}] [expr {$gap_y + 0.15}]
-        foreach other $gate_nets {
-            if {$other eq $net} continue
+        foreach other $collector_nets {
+            if {$other eq $net || ![dict exists $collector_span $other]} continue
             set other_x [dict get $collector_x $other]
             if {$other_x > $cx && $other_x < $x && [tcl::mathfunc::max {*}[dict get $collector_span $other]] > $gap_y - 0.5} {
                 error "the $net line below cap $k crosses the $other collector"
@@ -565,7 +571,7 @@ foreach net $cap_units {
     }
     set previous $net
 
-    # top plates joined into one vss sheet, tied down to the ring top
+    # top plates joined into one vss sheet, tied down to the last array row's tie strip
     if {$column > 0} {
         rect m6 [expr {$x0 - $cap_pitch + $cap_plate - 0.8}] [expr {$centre_y - 2.0}] [expr {$x0 + 0.8}] [expr {$centre_y + 2.0}]
     }
@@ -574,10 +580,10 @@ foreach net $cap_units {
     } elseif {$centre_x > $ring_left + 2.0 && $centre_x < $ring_right - 2.0} {
         rect m6 [expr {$centre_x - 1.0}] [expr {$island - 1.0}] [expr {$centre_x + 1.0}] [expr {$y0 + 0.8}]
         via_at via5 $centre_x $island 0.31
-        foreach layer {m5 m4 m3} {
+        foreach layer {m5 m4 m3 m2} {
             rect $layer [expr {$centre_x - 0.7}] [expr {$island - 0.7}] [expr {$centre_x + 0.7}] [expr {$island + 0.7}]
         }
-        foreach layer {via4 via3 via2} {
+        foreach layer {via4 via3 via2 via1} {
             via_at $layer $centre_x $island 0.5
         }
     }
