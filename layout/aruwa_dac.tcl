@@ -194,8 +194,9 @@ proc build_row {row devices x0 y0 kind strap_net strap_height track_nets {over {
 
     dict for {net xs} $over_x {
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
         set half [expr {$over_width / 2.0}]
-        lappend straps [list $net $x1 [expr {$over_y - $half}] [expr {$over_y + $half}] [llength $xs]]
+        lappend straps [list $net $x1 [expr {$over_y - $half}] [expr {$over_y + $half}] $x2]
     }
     set edge [expr {$kind eq "nmos" ? $strap_top : $strap_top + 0.4}]
     return [dict create left $left right $strip_right strap [list $strap_bottom $strap_top] top $edge \
@@ -229,6 +230,10 @@ if {$rows % 2 == 0} {
     set rows [expr {$fewer > 0 && $spare_fewer <= $spare_more ? $fewer : $more}]
 }
 set columns [expr {int(ceil(double($total_cells) / $rows))}]
+# an odd count needs a centre slot
+if {$total_cells % 2 && $rows * $columns % 2 == 0} {
+    incr columns
+}
 set slots [expr {$rows * $columns}]
 
 # point-symmetric slot pairs, nearest the centre first, dealt to the group furthest behind
@@ -298,7 +303,7 @@ foreach {group gate cells} $groups {
     dict set group_gate $group $gate
 }
 
-# floorplan in x: resistor, collectors, ring, rows, rfout bus.
+# floorplan in x: resistor, collectors, ring, rows
 # the gate nets come first, since only their collectors rise to the caps.
 set collector_nets [list {*}$gate_nets iref vdd]
 for {set bit 0} {$bit < [llength $bit_cells]} {incr bit} {
@@ -443,27 +448,28 @@ foreach track $tracks {
     rect m3 [expr {$cx - 0.25}] $bottom $x2 $top
 }
 
-# rfout straps on metal4 into a bus beside the ring
+# rfout straps on metal4 over the drains, joined by a metal5 bus down the
+# middle column to the bottom edge. the straps end at the outermost drains,
+# which keeps their fringe to the substrate, the larger part of rfout's
+# wiring capacitance, as short as the array allows.
+set bus_x [expr {$rows_left + [mos_width $cell_length $dummy_fingers] + ($columns / 2 + 0.5) * $slot_width + 0.3}]
+set bus_left [expr {$bus_x - $rfout_bus_width / 2.0}]
+set bus_right [expr {$bus_x + $rfout_bus_width / 2.0}]
+set bus_top $ring_bottom
+foreach strap $straps {
+    lassign $strap net x1 bottom top x2
+    rect m4 $x1 $bottom $x2 $top
+    rect via4 [expr {$bus_left + 0.2}] [expr {$bottom + 0.1}] [expr {$bus_right - 0.2}] [expr {$top - 0.1}]
+    set bus_top [expr {max($bus_top, $top)}]
+}
+rect m5 $bus_left $ring_bottom $bus_right $bus_top
+port_label rfout m5 $bus_left $ring_bottom $bus_right [expr {$ring_bottom + 0.5}]
+
 set cap_pitch [expr {$decouple_side + 2.0}]
 set cap_plate [expr {$decouple_side + 1.2}]
 set cap_row_pitch [expr {$cap_plate + 1.4}]
 set cap_left [expr {[dict get $collector_x [lindex $gate_nets end]] + 1.2}]
 set cap_columns [expr {max(1, round(($ring_right - $cap_left) / $cap_pitch))}]
-set cap_right [expr {$cap_left + ($cap_columns - 1) * $cap_pitch + $cap_plate}]
-set rfout_right [expr {max($ring_right + 1.5 + $rfout_bus_width, $cap_right)}]
-set rfout_left [expr {$rfout_right - $rfout_bus_width}]
-set rfout_bottom {}
-set rfout_top {}
-foreach strap $straps {
-    lassign $strap net x1 bottom top
-    rect m4 $x1 $bottom $rfout_right $top
-    lappend rfout_bottom $bottom
-    lappend rfout_top $top
-}
-set rfout_bottom [expr {[tcl::mathfunc::min {*}$rfout_bottom]}]
-set rfout_top [expr {[tcl::mathfunc::max {*}$rfout_top]}]
-rect m4 $rfout_left $rfout_bottom $rfout_right $rfout_top
-port_label rfout m4 [expr {$rfout_right - 1.0}] $rfout_bottom $rfout_right $rfout_top
 
 # filter resistor left of the collectors, both its head lines clear of the tracks they cross
 set params [sg13g2::rppd_defaults]
