@@ -11,8 +11,8 @@ set contact_inset 0.07
 
 set track_height 0.3
 set track_space 0.4
-set collector_width 0.6
-set collector_pitch 1.2
+set collector_width 0.5
+set collector_pitch 0.9
 
 # 2.25 mA per um of metal, as on the stage's buses
 set current_per_width 2.25
@@ -361,8 +361,11 @@ for {set r 0} {$r < $rows} {incr r} {
     set y [dict get $info top]
 }
 
-# reference and nmos switches, the reference nearest the array
-set devices [list [list mreference nmos $cell_finger $cell_length $reference_fingers 0.6 vss iref iref]]
+# reference between dummies nearest the array, then the nmos switches
+set devices [list \
+    [list dummy_reference_left nmos $cell_finger $cell_length 1 0.0 vss vss vss left] \
+    [list mreference nmos $cell_finger $cell_length $reference_fingers 0.6 vss iref iref] \
+    [list dummy_reference_right nmos $cell_finger $cell_length 1 0.6 vss vss vss right]]
 for {set bit 0} {$bit < [llength $bit_cells]} {incr bit} {
     lappend devices [list minverter_n_bit$bit nmos $inverter_n_width $switch_length 1 1.4 vss trim${bit}_b trim$bit]
     lappend devices [list mpass_n_bit$bit nmos $pass_width $switch_length 1 1.4 vbn gate$bit trim$bit]
@@ -468,7 +471,7 @@ port_label rfout m5 $bus_left $ring_bottom $bus_right [expr {$ring_bottom + 0.5}
 set cap_pitch [expr {$decouple_side + 2.0}]
 set cap_plate [expr {$decouple_side + 1.2}]
 set cap_row_pitch [expr {$cap_plate + 1.4}]
-set cap_left [expr {[dict get $collector_x [lindex $gate_nets end]] + 1.2}]
+set cap_left 0.5
 set cap_columns [expr {max(1, round(($ring_right - $cap_left) / $cap_pitch))}]
 
 # filter resistor left of the collectors, both its head lines clear of the tracks they cross
@@ -509,10 +512,10 @@ foreach {net head} [list iref $head_low vbn $head_high] {
 }
 rect m1 $resistor_x [expr {$ring_bottom + 0.5}] [expr {$resistor_x + 2.0}] [expr {$resistor_bottom + 0.1}]
 
-# decoupling caps over the switches, clear of the rfout straps, top plates
-# on vss. every unit is a single
-# 20 um square, because the generator's nx and ny arrays grow away from the
-# box and leave their plates unjoined.
+# decoupling caps over the switches and collectors, clear of the rfout
+# straps, top plates on vss. every unit is placed on its own, because an nx
+# by ny array from the generator grows leftward of the box and its plates
+# are not joined.
 if {$decouple_side < 2.0 || $decouple_side > 30.0} {
     error "decouple_side of $decouple_side um is outside the 2 to 30 um of cap_cmim"
 }
@@ -522,8 +525,8 @@ foreach cells [lreverse $bit_cells] {
     incr bit -1
     lappend cap_units {*}[lrepeat [expr {$cells / 2}] gate$bit]
 }
-# the lone unit of bit 0 goes first in its row, so that bit 1's line from
-# the gap below reaches its own collector without crossing bit 0's
+# the lone unit of bit 0 goes first in its row, so that bit 1's line in the
+# gap below reaches its own collector without crossing bit 0's
 set last_row [expr {([llength $cap_units] - 1) / $cap_columns * $cap_columns}]
 set tail [lrange $cap_units $last_row end]
 set cap_units [list {*}[lrange $cap_units 0 [expr {$last_row - 1}]] {*}[lsort -dictionary $tail]]
@@ -535,15 +538,14 @@ set params [sg13g2::cap_cmim_defaults]
 dict set params w $decouple_side
 dict set params l $decouple_side
 dict set params doports 0
-set cell_top $ring_top
 set k 0
 set previous ""
+set gap_lines {}
 foreach net $cap_units {
     set row [expr {$k / $cap_columns}]
     set column [expr {$k % $cap_columns}]
     set x0 [expr {$cap_left + $column * $cap_pitch}]
     set y0 [expr {$cap_bottom + $row * $cap_row_pitch}]
-    set cell_top [expr {$y0 + $cap_plate}]
     box values [snap $x0]um [snap $y0]um [snap $x0]um [snap $y0]um
     magic::gencell sg13g2::cap_cmim cdecouple_$k {*}$params
     set centre_x [expr {$x0 + $cap_plate / 2.0}]
@@ -551,27 +553,22 @@ foreach net $cap_units {
     set cx [dict get $collector_x $net]
 
     # bottom plates of one net joined across the gap, the first of a run
-    # tied to its collector: straight left on metal5 from the first column,
-    # else on metal4 along the gap below. via4 must keep 0.81 um from the
-    # MIM, so the latter sits on a tab below the plate.
+    # tied down to its collector. via4 must keep 0.81 um from the MIM, so it
+    # sits on a tab in the gap below the plate: over the collector in the
+    # first column, else at the end of a metal4 line along the gap.
     if {$column > 0 && $net eq $previous} {
         rect m5 [expr {$x0 - 1.0}] $y0 [expr {$x0 + 0.2}] [expr {$y0 + $cap_plate}]
-    } elseif {$column == 0} {
-        rect m5 [expr {$cx - 0.3}] [expr {$centre_y - 0.5}] [expr {$x0 + 0.2}] [expr {$centre_y + 0.5}]
-        via_at via4 $cx $centre_y
-        dict lappend collector_span $net [expr {$centre_y - 0.3}] [expr {$centre_y + 0.3}]
     } else {
-        set x [expr {$x0 + 3.0}]
+        set x [expr {$column == 0 ? $cx : $x0 + 3.0}]
+        if {$x < $x0 + 0.5 || $x > $x0 + $cap_plate - 0.5} {
+            error "the $net collector does not lie under cap $k"
+        }
         set gap_y [expr {$y0 - 0.35}]
         rect m5 [expr {$x - 0.25}] [expr {$y0 - 0.55}] [expr {$x + 0.25}] [expr {$y0 + 0.3}]
         via_at via4 $x $gap_y
-        rect m4 [expr {$cx - 0.3}] [expr {$gap_y - 0.15}] [expr {$x + 0.15}] [expr {$gap_y + 0.15}]
-        foreach other $collector_nets {
-            if {$other eq $net || ![dict exists $collector_span $other]} continue
-            set other_x [dict get $collector_x $other]
-            if {$other_x > $cx && $other_x < $x && [tcl::mathfunc::max {*}[dict get $collector_span $other]] > $gap_y - 0.5} {
-                error "the $net line below cap $k crosses the $other collector"
-            }
+        if {$x != $cx} {
+            rect m4 $cx [expr {$gap_y - 0.15}] [expr {$x + 0.15}] [expr {$gap_y + 0.15}]
+            lappend gap_lines [list $net $cx $x $gap_y]
         }
         dict lappend collector_span $net [expr {$gap_y - 0.15}] [expr {$gap_y + 0.15}]
     }
@@ -594,6 +591,16 @@ foreach net $cap_units {
         }
     }
     incr k
+}
+
+foreach line $gap_lines {
+    lassign $line net x1 x2 y
+    dict for {other span} $collector_span {
+        set other_x [dict get $collector_x $other]
+        if {$other ne $net && $other_x > $x1 && $other_x < $x2 && [tcl::mathfunc::max {*}$span] > $y - 0.5} {
+            error "the $net line in the gap at $y um crosses the $other collector"
+        }
+    }
 }
 
 # collectors, the ports among them reaching the bottom edge
