@@ -1,5 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools dac_sizes.tcl]
+
+# in batch, gencell places nothing until a cell is loaded and the box is set
 load aruwa_dac
 
 # geometry of the kit's mos generator (um)
@@ -14,7 +16,7 @@ set track_space 0.4
 set collector_width 0.5
 set collector_pitch 0.9
 
-# 2.25 mA per um of metal, as on the stage's buses
+# rfout metal carries 2.25 mA per um, the density of the stage's 4 um buses
 set current_per_width 2.25
 set rfout_current 9.0
 
@@ -41,7 +43,8 @@ proc port_label {net layer x1 y1 x2 y2} {
     port make
 }
 
-# one generated device, its diffusion's left edge at x and its gate bar's bottom at y
+# one generated device, its diffusion's left edge at x and its gate bar's
+# bottom at y. the generator's w is the width of one finger.
 proc mos {name type finger length fingers x y {cover 100}} {
     global column_edge active_from_bottom poly_past_active well_margin
     set params [sg13g2::sg13_lv_${type}_defaults]
@@ -321,7 +324,10 @@ set ring_left [expr {$x + 2.0}]
 set ring_width 3.0
 set rows_left [expr {$ring_left + $ring_width + 1.5}]
 set array_width [expr {2 * ([mos_width $cell_length $dummy_fingers] + 0.6) + $columns * $slot_width}]
-set ring_bottom 0.0
+# the ring's pSD reaches 0.03 um past its diffusion, so the ring starts
+# that far up and the port metal goes down to the cell edge below it
+set cell_bottom 0.0
+set ring_bottom 0.03
 
 # a row carries the current of its own cells only
 proc strap_width {cells} {
@@ -465,8 +471,8 @@ foreach strap $straps {
     rect via4 [expr {$bus_left + 0.2}] [expr {$bottom + 0.1}] [expr {$bus_right - 0.2}] [expr {$top - 0.1}]
     set bus_top [expr {max($bus_top, $top)}]
 }
-rect m5 $bus_left $ring_bottom $bus_right $bus_top
-port_label rfout m5 $bus_left $ring_bottom $bus_right [expr {$ring_bottom + 0.5}]
+rect m5 $bus_left $cell_bottom $bus_right $bus_top
+port_label rfout m5 $bus_left $cell_bottom $bus_right [expr {$cell_bottom + 0.5}]
 
 set cap_pitch [expr {$decouple_side + 2.0}]
 set cap_plate [expr {$decouple_side + 1.2}]
@@ -610,12 +616,12 @@ foreach net $collector_nets {
     set bottom [tcl::mathfunc::min {*}$span]
     set top [tcl::mathfunc::max {*}$span]
     if {$net ni $gate_nets} {
-        set bottom $ring_bottom
+        set bottom $cell_bottom
     }
     set cx [dict get $collector_x $net]
-    if {$bottom == $ring_bottom} {
+    if {$bottom == $cell_bottom} {
         rect m4 [expr {$cx - $collector_width / 2}] $bottom [expr {$cx + $collector_width / 2}] [expr {$top + 0.2}]
-        port_label $net m4 [expr {$cx - $collector_width / 2}] $ring_bottom [expr {$cx + $collector_width / 2}] [expr {$ring_bottom + 0.5}]
+        port_label $net m4 [expr {$cx - $collector_width / 2}] $cell_bottom [expr {$cx + $collector_width / 2}] [expr {$cell_bottom + 0.5}]
     } else {
         rect m4 [expr {$cx - $collector_width / 2}] [expr {$bottom - 0.2}] [expr {$cx + $collector_width / 2}] [expr {$top + 0.2}]
     }
