@@ -110,27 +110,51 @@ are in `tools/crossings.toml`. Every row held in the last run:
 
 ## Layout
 
-aruwa_stage and aruwa_buffer are drawn by Magic scripts in `layout/`, which place the kit's own device
-generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd) and wire them with plain paint and vias. Every
-device size is a variable at the top of its script. M1, M2 and M3 have 2 um fingers and a shorted dummy
-finger at each end, and sit inside substrate tie rings. M2 has its own n-well with an n-tap ring on y, its
-bulk. The wide buses of M1, M2 and M3 are 4 um of Metal2, for up to 8 mA in M1 and 9 mA in M3 at the fast
-hot corner. The coil terminals x and y are on TopMetal2, and every port is labelled on metal at the cell
-edge.
+aruwa_stage, aruwa_buffer and aruwa_dac are drawn by Magic scripts in `layout/`, which place the kit's own
+device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd) and wire them with plain paint and vias.
+Every device size is a variable at the top of its script, or for aruwa_dac in `tools/dac_sizes.tcl`. M1,
+M2 and M3 have 2 um fingers and a shorted dummy finger at each end, and sit inside substrate tie rings. M2
+has its own n-well with an n-tap ring on y, its bulk. The wide buses of M1, M2 and M3 are 4 um of Metal2,
+for up to 8 mA in M1 and 9 mA in M3 at the fast hot corner. The coil terminals x and y are on TopMetal2,
+and every port is labelled on metal at the cell edge.
 
 In aruwa_buffer the two Cc units stand in one column with their top plates on z. Rb lies across the cell
 between Cc and M3, and M3's drain bus is the lower of its two, so that Rb's ends reach the gate wire and
 the vdd bus directly. The end columns of M3 are drains, which puts the larger junction on vdd.
 
+aruwa_dac takes its sizes and counts from `tools/dac_sizes.tcl`, which `tools/gen_dac.tcl` also reads for
+the schematic. Its 47 cells stand in a 3 by 17 array, point-symmetric about the centre slot, so that the
+base and every bit share one centroid. The centre slot holds a base cell. A shorted four-finger dummy
+closes each end of every row, and the four spare slots at the corners hold shorted cells. Every row has a
+tie strip joined to the substrate ring. The reference finger stands between two dummies in the switch row
+above the array. Contacts cover 40% of each cell finger (two per column), which shortens the Metal1 of the
+drains beside the source columns. rfout rises through stacked vias to a Metal4 strap over the middle of
+each row, which ends at the outermost drains, and a 4 um Metal5 bus down the middle column joins the
+straps and leaves at the bottom edge. Each strap carries its row's share of 9 mA at 2.25 mA per um, the
+density of the stage's buses.
+
+The 23 decoupling units of aruwa_dac are single 20 um cap_cmim squares, four to a row, over the switch
+rows and the collectors and clear of the rfout straps. Their top plates are joined on TopMetal1 and tied
+to the last array row's tie strip, so the schematic gives vss as their top plate. Each group of bottom
+plates is tied down to its collector through a via4 on a tab in the gap below the plate, because via4
+must keep 0.81 um from the MIM. The ports iref, vdd and trim3 to trim0 are on Metal4, rfout on Metal5,
+all at the bottom edge, and vss is on Metal1 at the left edge.
+
 | cell | devices | size | area | budget | Magic DRC | rule script | KLayout DRC | LVS | wiring |
 |---|---|---|---|---|---|---|---|---|---|
 | aruwa_stage | M1 w=100u ng=50, M2 w=60u ng=30, RL w=2u l=4.75u | 111.2 x 78.9 um | 8778 um2 | 9500 um2 | 0 errors | 0 violations | 0 errors | match | 160.4 fF |
 | aruwa_buffer | M3 w=80u ng=40, Cc 2 x 25.8 um, Rb w=0.5u l=19.2u | 27.0 x 72.5 um | 1957 um2 | 2100 um2 | 0 errors | 0 violations | 0 errors | match | 80.2 fF |
+| aruwa_dac | 47 cells w=8u ng=4 l=0.2u, 23 cap_cmim 20 um, rfilter w=0.5u l=19u | 90.7 x 165.4 um | 15006 um2 | 16000 um2 | 0 errors | 0 violations | 0 errors | match | 637.5 fF |
 
 The figures are from `make layout-drc`, `make rules` and `signoff run` (signoff 1.6c) on
 `signoff/aruwa_stage.toml` and `signoff/aruwa_buffer.toml`, where wiring is the pex figure
 CELL.wiring_fF. The same run of `signoff/aruwa_buffer.toml` passes its faults check. The MOS junction
 areas and perimeters in both schematics are those of the extracted layout.
+
+The aruwa_dac row comes from `make layout-drc`, `make rules` and `signoff run signoff/aruwa_dac.toml`
+(signoff 1.6c). Summed over the capacitors of that run's pex netlist
+(`build/signoff/aruwa_dac/netlists/aruwa_dac.spice`), rfout carries 41.7 fF of wiring capacitance (32.1 fF
+of it to vss), iref 16.9 fF and vbn 162.3 fF.
 
 The cap_cmim generator draws sides of 2 to 30 um only. Cg1 and Cg2 are therefore each an array of four
 25.8 um units, written as m=4 in the schematic, which gives 4.010 pF in ngspice at typical against 4.002 pF
@@ -142,8 +166,9 @@ Magic's IHP output leaves EXTBlock off every rppd, so `tools/add_extblock.py` ad
 Magic has written it. Without it the kit's extraction finds no resistor.
 
 Each cell's configuration of kind analog holds its area row only. `signoff run` passes drc, lvs, pex and
-the area row, but reports its spec check as an error ("no binding row is measured by a bench"), so both
-configurations end in `SIGNOFF FAIL`. `signoff/aruwa.toml` does not yet simulate either extraction.
+the area row, but reports its spec check as an error ("no binding row is measured by a bench"), so these
+configurations end in `SIGNOFF FAIL`. aruwa_dac has no layout key in `signoff/aruwa.toml` yet, so the
+circuit's rows still simulate its schematic.
 
 ## Layout rule script
 
