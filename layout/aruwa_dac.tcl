@@ -474,12 +474,6 @@ foreach strap $straps {
 rect m5 $bus_left $cell_bottom $bus_right $bus_top
 port_label rfout m5 $bus_left $cell_bottom $bus_right [expr {$cell_bottom + 0.5}]
 
-set cap_pitch [expr {$decouple_side + 2.0}]
-set cap_plate [expr {$decouple_side + 1.2}]
-set cap_row_pitch [expr {$cap_plate + 1.4}]
-set cap_left 0.5
-set cap_columns [expr {max(1, round(($ring_right - $cap_left) / $cap_pitch))}]
-
 # filter resistor left of the collectors, both its head lines clear of the tracks they cross
 set params [sg13g2::rppd_defaults]
 dict set params w $filter_width
@@ -520,11 +514,17 @@ rect m1 $resistor_x [expr {$ring_bottom + 0.5}] [expr {$resistor_x + 2.0}] [expr
 
 # decoupling caps over the switches and collectors, clear of the rfout
 # straps, top plates on vss. every unit is placed on its own, because an nx
-# by ny array from the generator grows leftward of the box and its plates
-# are not joined.
+# by ny array from the generator grows left and down from the box and joins
+# the plates within a column only.
 if {$decouple_side < 2.0 || $decouple_side > 30.0} {
     error "decouple_side of $decouple_side um is outside the 2 to 30 um of cap_cmim"
 }
+set cap_pitch [expr {$decouple_side + 2.0}]
+set cap_plate [expr {$decouple_side + 1.2}]
+set cap_row_pitch [expr {$cap_plate + 1.4}]
+set cap_left 0.5
+set cap_columns [expr {max(1, round(($ring_right - $cap_left) / $cap_pitch))}]
+
 set cap_units [lrepeat $decouple_vbn_units vbn]
 set bit [llength $bit_cells]
 foreach cells [lreverse $bit_cells] {
