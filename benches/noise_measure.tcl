@@ -16,6 +16,40 @@ namespace eval noise {
         bias     {xbias.}
         other    {}
     }
+
+    # instance paths of an extracted stage's fingers and load, by group
+    variable stage_devices {}
+}
+
+# an extracted stage names its devices by number, so M1's fingers, M2's
+# fingers and RL are found by the nets they join; shorted dummies join none
+proc noise::learn_stage {netlist_text} {
+    variable stage_devices
+    set stage_devices {}
+    set inside 0
+    foreach line [split [string map {"\n+" " "} $netlist_text] "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $fields 1] eq "aruwa_stage"}]
+            continue
+        }
+        if {$first eq ".ends" || !$inside || [string index $first 0] ne "x"} {
+            continue
+        }
+        set model [lindex $fields 5]
+        set ends [lsort [list [lindex $fields 1] [lindex $fields 3]]]
+        if {$model eq "sg13_lv_nmos" && $ends eq {rfin x}} {
+            lappend stage_devices "xstage.$first." m1
+        } elseif {$model eq "sg13_lv_pmos" && $ends eq {y z}} {
+            lappend stage_devices "xstage.$first." m2
+        } elseif {[lindex $fields 4] eq "rppd" && "z" in [lrange $fields 1 2]} {
+            lappend stage_devices "xstage.$first." rl
+        }
+    }
 }
 
 # ascii raw file of one plot: names and one list of values per vector
@@ -83,6 +117,12 @@ proc noise::device_totals {data} {
 
 proc noise::group_of {name} {
     variable groups
+    variable stage_devices
+    foreach {pattern group} $stage_devices {
+        if {[string first $pattern $name] >= 0} {
+            return $group
+        }
+    }
     foreach {group patterns} $groups {
         foreach pattern $patterns {
             if {[string first $pattern $name] >= 0} {

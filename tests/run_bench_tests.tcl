@@ -78,6 +78,29 @@ check "noise worst frequency, descending points" {
     expect_noise [noise::figures [noise::read_raw [noise_raw descending [list $noise_high $noise_low]]]]
 }
 
+check "noise groups of an extracted stage by their nets" {
+    noise::learn_stage {
+.subckt aruwa_stage rfin x y z vg1 vg2 vss
+X0 rfin vg1 x vss sg13_lv_nmos w=2u l=0.13u
+X1 x vg1 rfin vss
++ sg13_lv_nmos w=2u l=0.13u
+X2 vss vss vss vss sg13_lv_nmos w=2u l=0.13u
+X3 y vg2 z y sg13_lv_pmos w=2u l=0.13u
+X4 z vss vss rppd w=2u l=4.75u
+.ends
+.subckt other a x rfin
+X5 rfin vg1 x vss sg13_lv_nmos w=2u l=0.13u
+.ends
+}
+    set names {}
+    foreach device {x0 x1 x2 x3 x4} {
+        lappend names [noise::group_of "onoise_n.xdut.xcore.xstage.$device.nsg13_lv_nmos"]
+    }
+    noise::learn_stage ""
+    expect {$names eq {m1 m1 other m2 rl}} "groups $names"
+    expect {[noise::group_of onoise_n.xdut.xcore.xstage.xm1.nsg13_lv_nmos] eq "m1"} "schematic M1 after an empty netlist"
+}
+
 check "noise without input noise fails" {
     set path [noise_raw missing [list $noise_low $noise_high] inoise_spectrum]
     expect {[catch {noise::figures [noise::read_raw $path]} message]} "figures from a plot without inoise"

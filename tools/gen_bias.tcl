@@ -62,10 +62,10 @@ resistor R2R 3300 0 x vg2_source 4.0 2.66
 note 3380 -60 "15 x 12.6 ohm, the dc drop of Le"
 mos pmos MP2R 3300 400 vg2_replica vg2_replica vg2_source 4.0 0.13 2 vg2_source
 note 3380 340 "two of M2's 30 fingers, bulk on its source like M2"
-mirror MPG2 3700 0 sink_gate 2
-mos nmos MND 3700 400 sink_gate sink_gate vss 4.0 1.0 2
-mos nmos MNS 4000 400 vg2_replica sink_gate vss 18.0 1.0 9
-note 3780 340 "4.5 x MND, 41 uA sets I2 near 0.66 mA"
+mirror MPG2 3700 0 sink_gate 3
+mos nmos MND 3700 400 sink_gate sink_gate vss 8.0 1.0 4
+mos nmos MNS 4000 400 vg2_replica sink_gate vss 36.0 1.0 18
+note 3780 340 "4.5 x MND, 61 uA sets I2 near 1 mA"
 resistor RF2 4300 400 vg2_replica vg2 0.5 19.19
 capacitor CF2 4300 700 vg2 vss 20.0
 note 4380 340 "vg2 noise filter"
