@@ -407,10 +407,17 @@ foreach {x1 y1 x2 y2} [list \
     rect m2 $x1 $y1 $x2 $y2
     rect via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
+
+# a strip's contacts stop 0.27 um short of the ring's. Magic's GDS output
+# spaces the cuts of a contact area that holds a 1.52 um square at 0.2 um and
+# the rest at 0.18 um, each on its own grid, so a 1 um strip run into the
+# ring got cuts 0.13 um from the ring's.
+set contact_left [expr {$ring_left + $ring_width + 0.2}]
+set contact_right [expr {$ring_right - $ring_width - 0.2}]
 foreach info [list {*}$array_rows $periphery] {
     lassign [dict get $info strap] bottom top
     rect psd $ring_left $bottom $ring_right $top
-    rect psc [expr {$ring_left + 0.07}] [expr {$bottom + 0.07}] [expr {$ring_right - 0.07}] [expr {$top - 0.07}]
+    rect psc $contact_left [expr {$bottom + 0.07}] $contact_right [expr {$top - 0.07}]
     rect m1 $ring_left $bottom $ring_right $top
 }
 

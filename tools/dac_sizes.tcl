@@ -20,6 +20,6 @@ set switch_length 0.13
 
 # layout only
 set dummy_fingers 4
-# percent of the finger width under contacts
-set cell_contact_cover 40
+# percent of the finger width under contacts; two contacts still fit at 30
+set cell_contact_cover 30
 set rfout_bus_width 4.0

@@ -138,9 +138,13 @@ aruwa_dac takes its sizes and counts from `tools/dac_sizes.tcl`, which `tools/ge
 the schematic. Its 47 cells stand in a 3 by 17 array, point-symmetric about the centre slot, so that the
 base and every bit share one centroid. The centre slot holds a base cell. A shorted four-finger dummy
 closes each end of every row, and the four spare slots at the corners hold shorted cells. Every row has a
-tie strip joined to the substrate ring. The reference finger stands between two dummies in the switch row
-above the array. Contacts cover 40% of each cell finger (two per column), which shortens the Metal1 of the
-drains beside the source columns. rfout rises through stacked vias to a Metal4 strap over the middle of
+tie strip joined to the substrate ring, and its contacts stop 0.27 um short of the ring's. Magic's GDS
+output cuts a contact area that holds a 1.52 um square at 0.2 um spacing and the rest at 0.18 um, each on
+a grid of its own, so where the 1 um strip of the switch row ran into the ring the two grids put cuts 0.13
+um apart. The reference finger stands between two dummies in the switch row above the array. Contacts
+cover 30% of each cell finger (two per column), which keeps the Metal1 of the drains beside the source
+columns to 0.56 um. At the 0.51 um column pitch of the 0.13 um cells, a 40% cover raised rfout's wiring
+capacitance from 40.2 to 45.3 fF. rfout rises through stacked vias to a Metal4 strap over the middle of
 each row, which ends at the outermost drains, and a 4 um Metal5 bus down the middle column joins the
 straps and leaves at the bottom edge. Each strap carries its row's share of 9 mA at 2.25 mA per um, the
 density of the stage's buses.
@@ -156,7 +160,7 @@ all at the bottom edge, and vss is on Metal1 at the left edge.
 |---|---|---|---|---|---|---|---|---|---|
 | aruwa_stage | M1 w=100u ng=50, M2 w=60u ng=30, RL w=2u l=4.75u | 111.2 x 72.9 um | 8111 um2 | 8500 um2 | 0 errors | 0 violations | 0 errors | match | 102.5 fF |
 | aruwa_buffer | M3 w=80u ng=40, Cc 25.8 um, Rb w=0.5u l=19.2u | 30.8 x 47.1 um | 1449 um2 | 1550 um2 | 0 errors | 0 violations | 0 errors | match | 99.1 fF |
-| aruwa_dac | 47 cells w=8u ng=4 l=0.2u, 23 cap_cmim 20 um, rfilter w=0.5u l=19u | 90.7 x 165.4 um | 15006 um2 | 16000 um2 | 0 errors | 0 violations | 0 errors | match | 637.5 fF |
+| aruwa_dac | 47 cells w=8u ng=4 l=0.13u, 23 cap_cmim 20 um, rfilter w=0.5u l=19u | 87.7 x 165.4 um | 14508 um2 | 15500 um2 | 0 errors | 0 violations | 0 errors | match | 627.6 fF |
 
 The figures are from `make layout-drc`, `make rules` and `signoff run` (signoff 1.6c) on
 `signoff/aruwa_stage.toml` and `signoff/aruwa_buffer.toml`, where wiring is the pex figure
@@ -185,8 +189,8 @@ coverage nor the one-sided gate bar adds resistance in simulation.
 
 The aruwa_dac row comes from `make layout-drc`, `make rules` and `signoff run signoff/aruwa_dac.toml`
 (signoff 1.6c). Summed over the capacitors of that run's pex netlist
-(`build/signoff/aruwa_dac/netlists/aruwa_dac.spice`), rfout carries 41.7 fF of wiring capacitance (32.1 fF
-of it to vss), iref 16.9 fF and vbn 162.3 fF.
+(`build/signoff/aruwa_dac/netlists/aruwa_dac.spice`), rfout carries 40.2 fF of wiring capacitance (32.0 fF
+of it to vss), iref 17.2 fF and vbn 159.2 fF.
 
 The cap_cmim generator draws sides of 2 to 30 um only. Cg1 and Cg2 are therefore each an array of four
 25.8 um units, written as m=4 in the schematic, which gives 4.010 pF in ngspice at typical against 4.002 pF
