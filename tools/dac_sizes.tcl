@@ -6,7 +6,7 @@ set bit_cells {2 4 8 16}
 # micrometres
 set cell_finger 2.0
 set cell_fingers 4
-set cell_length 0.2
+set cell_length 0.13
 set reference_fingers 2
 set filter_width 0.5
 set filter_length 19.0
@@ -20,6 +20,6 @@ set switch_length 0.13
 
 # layout only
 set dummy_fingers 4
-# percent of the finger width under contacts
-set cell_contact_cover 40
+# percent of the finger width under contacts; two contacts still fit at 30
+set cell_contact_cover 30
 set rfout_bus_width 4.0

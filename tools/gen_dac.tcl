@@ -33,7 +33,7 @@ foreach {group gate cells} $groups {
         incr x 260
     }
     if {$group eq "base"} {
-        note -300 [expr {$y - 60}] "0.2 um cells hold saturation at 1.08 V and 125 C, where rfout is lowest"
+        note -300 [expr {$y - 60}] "short cells hold saturation at 1.08 V and 125 C, where rfout is lowest"
     }
     incr y 200
 }
