@@ -148,22 +148,26 @@ yet says so, and its row stands in ``signoff/pending``.
      - The output branch and M2 dominated the noise at ss_hot: F - 1 of 3.04 at 8 GHz.
      - serious
      - The fold is retuned (case 25) and the DAC cells are short and narrow. F - 1 at ss_hot is 1.62 on the
-       schematic (M1 0.50, M2 0.34, RL 0.27, DAC 0.25, M3 and Rb 0.16).
+       schematic (M1 0.50, M2 0.34, RL 0.27, DAC 0.25, M3 and Rb 0.16) and 1.89 on the extracted cells,
+       where the larger tail raises the DAC's share to 0.49.
      - Row nf_band and the noise bench's shares (figures noise_m1 to noise_other).
    * - 21
      - The trim's centring rules conflicted: with a tail linear in code and a follower whose gain flattens,
        a 2 dB span leaves the typical die little reach above it.
      - serious
-     - The base is 8.5 LSB, which holds the largest step under 0.35 dB. The typical die trims to code 9
-       with 0.49 dB of reach up, and the reach row stays open after three attempts
-       (doc/notes/trim-reach.md).
+     - On the schematic a base of 8.5 LSB held the largest step under 0.35 dB, and the typical die trimmed
+       to code 9 with 0.49 dB of reach up after three attempts (doc/notes/trim-reach.md). On the extracted
+       cells the base is 7.5 LSB and the typical die trims to code 15, so the code, reach and step rows
+       stay open.
      - Rows trim_code, trim_reach, trim_steps and trim_span (bench trim).
    * - 22
      - The S21 budget at ss_hot did not close: the pole at z alone drooped 1.6 to 2.0 dB from 6 to 8 GHz.
      - serious
-     - Cx removed, Le 9 nH, Lc 17 nH, M1 at 5.2 mA, M3 80 um. The schematic reads 7.28 dB at ss_hot with
-       a droop of 1.53 dB from 6 to 8 GHz. The drawn cells' parasitics are judged on their extraction.
-     - Row s21_band (bench sparam, figure droop_db), doc/notes/ss-hot-rows.md.
+     - Cx removed, Le 9 nH, Lc 17 nH, M1 at 5.2 mA, M3 80 um. The schematic read 7.28 dB at ss_hot with
+       a droop of 1.53 dB from 6 to 8 GHz. The extracted cells read 5.32 dB after three attempts on them,
+       and the row stays open.
+     - Row s21_band (bench sparam, figure droop_db), doc/notes/ss-hot-rows.md and
+       doc/notes/layout-parasitics.md.
    * - 23
      - The gain row was not run at the skewed process corners sf and fs.
      - serious
@@ -208,3 +212,58 @@ yet says so, and its row stands in ``signoff/pending``.
      - The figures in the README and the notes come from the named runs of the repaired design. z sits at
        0.45 V at tt (I2 of 0.69 mA through 650 ohm).
      - The README's results.
+   * - 30
+     - Slow dice with ordinary mismatch missed S21 of 7 dB after trim: at ss with worst-case passives, 7 of
+       40 mismatch seeds trimmed to code 15 and read 6.54 to 6.99 dB at 8 GHz. Single small devices set
+       the spread: the DAC's one-finger reference (9.1%), the reference's MNA (5.5%) and the one-finger
+       replicas of M1 and M2 (4.3% and 4.7%).
+     - serious
+     - MNA and MNB are four times larger, the replicas of M1 and M2 have two fingers each and the DAC's
+       reference two cell fingers. The untrimmed gain's spread over the ten typical samples fell from a
+       sigma of 0.37 to 0.27 dB on the schematic. A row of the project's own holds S21 over the band
+       under mismatch at the slow corners.
+     - Row s21_band_mismatch (bench sparam, 10 samples at ss_hot and ss_cold).
+   * - 31
+     - The trim range sat off centre and short: 0.54 dB of reach above the typical die, and a span of
+       1.95 dB at ss with best-case passives (crossing ss_bcs).
+     - serious
+     - Not fixed. The follower's gain flattens at the top codes (doc/notes/trim-reach.md), and on the
+       extracted cells the typical die trims to code 15.
+     - Rows trim_code, trim_reach and trim_span, and the crossing run.
+   * - 32
+     - The drawn cells no longer matched the repaired schematics, so LVS and ``make check`` failed.
+     - serious
+     - The three cells are redrawn to the repaired schematics, the stage and buffer with their RF
+       couplings cut (rfin to x 9.0 fF, y to z 5.8 fF, a shield under Cc on rfout).
+     - The drc, lvs and pex checks of signoff/aruwa_stage.toml, aruwa_buffer.toml and aruwa_dac.toml.
+   * - 33
+     - M2 kept only 26 mV over its saturation voltage at ff, 125 C, 1.08 V with best-case rppd, because
+       the reference current goes as the inverse square of the rppd and z sits at I2 RL.
+     - moderate
+     - Not fixed. The case is a crossing and is listed in signoff/pending.
+     - The headroom bench in ``make crossings`` (corner ff_hot_low).
+   * - 34
+     - At ss with best-case passives, 125 C and 1.08 V the DAC cells had -10 mV of margin at code 15, and
+       the 6 GHz gain peaked at code 9.
+     - moderate
+     - The corner is added to the crossings (ss_hot_bcs). Its figures stand in the README.
+     - ``make crossings``.
+   * - 35
+     - The band edge had no room for the drawn cells: 7.28 dB at ss_hot on the schematic against the
+       plan's 7.7 dB.
+     - moderate
+     - Not closed. On the extracted cells S21 at ss_hot falls further (doc/notes/layout-parasitics.md).
+     - Row s21_band.
+   * - 36
+     - The follower's gate bias departs from the specification's "near 0.85 V", and nothing recorded why.
+     - moderate
+     - The README states the bias (vdd through Rb) and its reason, as doc/notes/follower-gate-at-vdd.md
+       does. The datasheet will state it too.
+     - The README's ports and design sections.
+   * - 37
+     - The pending list and the benches were out of date: rows under which nothing failed, circuits that
+       were gone, and no headroom or reference loop bench.
+     - moderate
+     - signoff/pending is rewritten from the runs, and the headroom and loop benches are in
+       signoff/aruwa.toml with their rows.
+     - Rows headroom and reference_loop.

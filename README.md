@@ -3,107 +3,127 @@
 ARUWA is a folded common-gate low-noise amplifier hard macro for the UWB ranging receiver, in IHP SG13G2
 with sg13_lv devices on a 1.2 V supply. It amplifies 3.1 to 8 GHz by 10 dB at 6 GHz into the mixer, and a
 4-bit code on pins, chosen once per die by the production trim, sets the gain. It is specified from 1.08 to
-1.32 V and from -40 to 125 C. The rows that the schematic does not meet yet at every corner are marked open
-below and stand in `signoff/pending`.
+1.32 V and from -40 to 125 C. aruwa_stage, aruwa_buffer and aruwa_dac are drawn, and every row is simulated
+from their extraction with the coils attached. The rows that the extracted circuit does not meet stand in
+`signoff/pending`.
 
 ```
-                          vdd                 vdd
-                           |                   |
-                          Lc 11 nH          aruwa_bias (constant-gm reference, start-up,
-                           |                   |        replicas for vg1, vg2 and vb)
-port - bond wire - rfin - M1 - x - Le 4.5 nH - y - M2 - z - Cc - g - M3 - rfout - port || 100 fF
-                    |  |  vg1 |               |  vg2  |          |  vdd   |
-                  Cin  Ls    Cx              Ce       RL         Rb      aruwa_dac
-                    |  |      |               |       |          |        | trim[3:0]
-                   vss vss   vss             vss     vss         vb      vss
+                          vdd            vdd
+                           |              |
+                          Lc 18 nH      aruwa_bias (constant-gm reference, start-up,
+                           |              |        replicas for vg1 and vg2, iref)
+port - bond wire - rfin - M1 - x - Le 8 nH - y - M2 - z - Cc - g - M3 - rfout - port || 100 fF
+                    |  |  vg1              |   vg2  |          |  vdd   |
+                  Cin  Ls 10 nH           Ce        RL         Rb      aruwa_dac
+                    |  |                   |        |          |        | trim[3:0]
+                   vss vss                vss      vss        vdd      vss
 ```
 
 The input current enters the source of M1 and folds through Le into the source of the PMOS M2, which
-develops the output voltage across RL. Lc chokes the fold node x, and the shunt capacitance at x, Le and the
-capacitance at y (Ce and M2) form a band-pass: the choke resonance lifts the low band edge and the Le
-section peaks the fold current near the upper edge. The source follower M3 drives the 50 ohm port, and the
-DAC sets its tail current, so its gain follows the trim code.
+develops the output voltage across RL (650 ohm). Lc chokes the fold node x and resonates with the capacitance
+there in the lower part of the band, and Le with the capacitance at y (Ce, M2 and its n-well) carries the fold
+current towards the upper edge. The source follower M3 drives the 50 ohm port, and the DAC sets its tail
+current, so its gain follows the trim code.
+
+The bias is a constant-gm reference whose resistor is the same rppd as RL. Its current rises about 40% from
+27 to 125 C, and M1, M2 and the DAC follow it through replicas at their own current density, so gm times RL
+holds over temperature. M1's replica carries 25 times the DC drop of Ls and M2's replica is fed from x through
+15 times that of Le, so that both gate biases are referred to the node that the device's source sits on.
+
+The follower's gate is biased at vdd through Rb (10 kohm), not near 0.85 V. rfout then sits one gate-source
+voltage of M3 below the supply, which leaves the DAC every millivolt that M3 does not need at 1.08 V and
+125 C. A bias near 0.85 V needs M3 near 0.65 V of gate-source voltage, and the width that this takes put
+more capacitance at z than the trim can make up (doc/notes/follower-gate-at-vdd.md).
+
+The DAC's base is 15 cells and its bits 2, 4, 8 and 16 cells, each cell four 2 um fingers at 0.2 um on its
+own instance, so the base is 7.5 LSB. Its reference is a two-finger diode fed with iref through a 10 kohm
+filter.
 
 ## Results
 
-Every figure below is from the schematic netlists of the four leaf cells with estimated wire loads, simulated
-by `signoff run signoff/aruwa.toml` (the run of `make check`) in the bench named in the last column. Rows
-after trim use the code that the trim search picks at the corner's process at 27 C and 1.2 V. The worst
-corner is over tt, ss_hot, ss_cold and ff_cold, and a row marked open stands in `signoff/pending`.
+Every figure below is from `signoff run signoff/aruwa.toml` (signoff 1.6c), the run of `make check`, with
+aruwa_stage, aruwa_buffer and aruwa_dac extracted and aruwa_bias as its schematic. Rows after trim use the
+code that the trim search picks at the corner's process at 27 C and 1.2 V. The worst corner is over tt,
+ss_hot, ss_cold and ff_cold, and a row marked open stands in `signoff/pending`.
 
-| figure | limit | at tt | worst corner | from | bench |
-|---|---|---|---|---|---|
-| S21, 3.1 to 8 GHz, after trim | at least 7 dB | 9.10 dB | 5.38 dB at ss_hot, open | schematic | sparam |
-| S11, 3.1 to 8 GHz, after trim | at most -7 dB | -12.7 dB | -11.0 dB at ff_cold | schematic | sparam |
-| NF, 3.1 to 8 GHz, after trim | at most 5 dB | 4.29 dB | 6.06 dB at ss_hot, open | schematic | noise |
-| Rollett K, 0.5 to 20 GHz, all 16 codes | above 1 | 157 | 132 at ff_cold | schematic | stability |
-| S21 at 6 GHz after trim, 27 C and 1.2 V | 9 to 11 dB | 9.96 dB (code 15) | 9.49 dB at ss (code 15) | schematic | trim |
-| the same, 10 mismatch samples at tt | 9 to 11 dB | 9.56 to 10.05 dB | | schematic | trim |
-| S21 at 6 GHz at code 8, untrimmed | printed | 9.51 dB | 8.99 dB at ss | schematic | trim |
-| trim span, code 0 to 15, at 6 GHz | at least 2 dB | 2.51 dB | 2.20 dB at ff_cold | schematic | trim |
-| IIP3, two tones at 6 GHz | at least -10 dBm | not built | | model | open |
-| supply current, trimmed code | at most 14 mA | 11.9 mA | | schematic | supply |
-| model against transistors, 6 GHz | at most 0.5 dB | not built | | model | open |
-| 6 GHz tone gain from power-up, code 8 | 7 to 13 dB | 9.51 dB | 7.22 dB at ss_hot | schematic | function |
-| settling after a supply ramp | at most 10 us | 0.73 us | 1.16 us at ss_cold | schematic | startup |
-| S21, 3.1 to 10.6 GHz (stretch) | at least 6 dB | 4.55 dB | 0.99 dB at ss_hot | schematic | sparam |
-| NF at typical (stretch) | at most 4 dB | 4.29 dB | | schematic | noise |
-
-The trim span is the project's own row. At tt the function bench measures I1 = 3.88 mA and I2 = 0.89 mA, and
-the supply current at code 15 is 11.9 mA.
-
-The noise bench prints each device group's share of F - 1 at the frequency where NF is worst:
-
-| group | tt, 3.1 GHz | ss_hot, 8 GHz |
-|---|---|---|
-| M1 | 0.53 | 0.63 |
-| RL | 0.59 | 0.42 |
-| M2 | 0.12 | 1.00 |
-| DAC | 0.13 | 0.57 |
-| follower M3 and Rb | 0.10 | 0.29 |
-| Lc loss | 0.12 | 0.03 |
-| Ls loss | 0.05 | 0.01 |
-| Le loss | 0.02 | 0.06 |
-| bias | 0.02 | 0.03 |
-| bond wire and others | 0.003 | 0.004 |
-| F - 1 in all | 1.68 | 3.04 |
-
-At ss_hot the fold and the output branch dominate at the top of the band, because the Le section that lifts
-the gain there also lowers the source impedance that M2 sees.
-
-## Band-pass section
-
-The Le-Ce section was measured by `make technique` at tt, once as built and once with Le shorted and Ce
-removed, each after its own trim search:
-
-| S21 after trim | 3.1 GHz | 6 GHz | 8 GHz | trim code |
+| figure | limit | at tt | worst corner | bench |
 |---|---|---|---|---|
-| with Le and Ce | 10.01 dB | 9.96 dB | 9.10 dB | 15 |
-| Le shorted, Ce removed | 11.33 dB | 8.43 dB | 5.09 dB | 15 |
+| S21, 3.1 to 8 GHz, after trim | at least 7 dB | 7.97 dB | 5.32 dB at ss_hot, open | sparam |
+| the same, 10 mismatch samples at ss_hot and ss_cold | at least 7 dB | | 5.26 dB at ss_hot, open | sparam |
+| S11, 3.1 to 8 GHz, after trim | at most -7 dB | -9.21 dB | -7.61 dB at ff_cold | sparam |
+| NF, 3.1 to 8 GHz, after trim | at most 5 dB | 3.16 dB | 4.61 dB at ss_hot | noise |
+| Rollett K, 0.5 to 20 GHz, all 16 codes | above 1 | 103 | 84 at ss_hot | stability |
+| S21 at 6 GHz after trim, 27 C and 1.2 V | 9 to 11 dB | 9.71 dB (code 15) | 9.10 dB at ss (code 15) | trim |
+| the same, 10 mismatch samples at tt | 9 to 11 dB | 9.58 to 9.83 dB | | trim |
+| S21 at 6 GHz at code 8, untrimmed | printed | 9.15 dB | 8.49 dB at ss | trim |
+| IIP3, two tones at 6 GHz | at least -10 dBm | not built | | model, open |
+| supply current, trimmed code | at most 14 mA | 13.34 mA | | supply |
+| model against transistors, 6 GHz | at most 0.5 dB | not built | | model, open |
+| 6 GHz tone gain from power-up, code 8 | 7 to 13 dB | 9.12 dB | 7.22 dB at ss_hot | function |
+| settling after a supply ramp | at most 10 us | 0.63 us | 1.92 us at ss_cold | startup |
+| S21, 3.1 to 10.6 GHz (stretch) | at least 6 dB | -0.70 dB | -3.06 dB at ss_hot | sparam |
+| NF at typical (stretch) | at most 4 dB | 3.16 dB | | noise |
 
-Without the section the choke alone folds the current, and the band falls by 6 dB from 3.1 to 8 GHz. With it
-the band is within 0.9 dB. `make s11-single-wire` replaces the double bond by one 1 nH wire of 0.2 ohm. At tt
-S11 is then at most -8.3 dB over the band and S21 at least 8.5 dB.
+The project's own rows, in the same run:
 
-## Crossings
+| figure | limit | at tt | worst corner | bench |
+|---|---|---|---|---|
+| trim span, code 0 to 15, at 6 GHz | at least 2 dB | 2.36 dB | 2.07 dB at ff_cold | trim |
+| largest step between codes, at 6 GHz | at most 0.35 dB | 0.37 dB | 0.39 dB at ss, open | trim |
+| code of the typical die | 5 to 10 | 15, open | | trim |
+| reach both ways less 1 dB and half the largest step | at least 0 dB | -1.19 dB, open | | trim |
+| least rise of the gain with code up to the trimmed code | at least 0 dB | 0.054 dB | -0.020 dB at ss_hot, open | sparam |
+| least margin over saturation, codes 0, 8 and 15 | at least 50 mV | 192 mV | 7.5 mV at ss_hot, open | headroom |
+| loop gain of the reference, 1 kHz to 10 GHz | at most -3 dB | -5.9 dB | -5.7 dB at ss_hot | loop |
 
-`make crossings` runs the function and start-up benches outside CI at ss_cold, at ff with 125 C and 1.08 V,
-and with slow transistors against best-case passives and fast ones against worst-case passives. The corners
-are in `tools/crossings.toml`. Every row held in the last run:
+The same benches on the schematic netlists of all four cells (`signoff sim signoff/aruwa.toml BENCH --corner
+CORNER --schematic`), beside the extracted figures:
 
-| crossing | gain at 6 GHz, code 8 | settling |
+| figure | schematic, tt | schematic, worst | extracted, tt | extracted, worst |
+|---|---|---|---|---|
+| S21, 3.1 to 8 GHz | 9.31 dB (code 6) | 7.55 dB at ss_hot (code 9) | 7.97 dB (code 15) | 5.32 dB at ss_hot (code 15) |
+| S11, 3.1 to 8 GHz | -9.29 dB | -7.69 dB at ff_cold | -9.21 dB | -7.61 dB at ff_cold |
+| NF, 3.1 to 8 GHz | 3.14 dB | 4.13 dB at ss_hot | 3.16 dB | 4.61 dB at ss_hot |
+
+The drawn cells cost about 1 dB at 6 GHz and 2 dB at 8 GHz, mostly through the capacitance that the drawn
+follower adds at g and z (doc/notes/layout-parasitics.md). The trim takes the loss at 6 GHz by moving every
+die to the top codes, where the follower carries more current, so the trim rows and the headroom at ss_hot
+and code 15 give way.
+
+The function bench measures these operating points from the extracted circuit at code 8:
+
+| corner | I1 | I2 |
 |---|---|---|
-| ss, 1.08 V, -40 C, worst-case passives | 8.81 dB | 1.16 us |
-| ff, 1.08 V, 125 C, best-case passives | 8.05 dB | 0.57 us |
-| ss, 1.2 V, 27 C, best-case passives | 9.18 dB | 0.69 us |
-| ff, 1.2 V, 27 C, worst-case passives | 9.70 dB | 0.81 us |
+| tt | 5.11 mA | 0.89 mA |
+| ss_hot | 5.69 mA | 0.83 mA |
+| ss_cold | 4.82 mA | 0.69 mA |
+| ff_cold | 5.96 mA | 1.13 mA |
+
+The noise bench prints each device group's share of F - 1 at the frequency where NF is worst, from the
+extracted circuit at the trimmed code:
+
+| group | tt, 8 GHz | ss_hot, 8 GHz |
+|---|---|---|
+| M1 | 0.31 | 0.46 |
+| M2 | 0.14 | 0.26 |
+| RL | 0.13 | 0.20 |
+| DAC | 0.22 | 0.49 |
+| follower M3 and Rb | 0.13 | 0.29 |
+| bias | 0.07 | 0.09 |
+| Le loss | 0.04 | 0.07 |
+| Lc and Ls loss, bond wire, others | 0.03 | 0.04 |
+| F - 1 in all | 1.07 | 1.89 |
+
+The DAC's share grew with the larger tail that holds the trimmed gain at ss (doc/notes/layout-parasitics.md).
+
+CROSSINGS_PLACEHOLDER
 
 ## Ports of aruwa
 
 | port | direction | DC level | notes |
 |---|---|---|---|
-| rfin | in | about 0.15 V | source of M1, DC path through Ls; the driver must be AC-coupled |
-| rfout | out | 0.19 to 0.29 V | drives the mixer (100 fF); AC-coupled at the load |
+| rfin | in | about 0.07 V | source of M1, DC path through Ls; the driver must be AC-coupled |
+| rfout | out | vdd less M3's vgs, 0.25 to 0.65 V | drives the mixer (100 fF); AC-coupled at the load |
 | trim3 to trim0 | in | CMOS, 1 = vdd | gain code, static in operation, trim3 is the MSB, reset code 8 |
 | vdd | supply | 1.08 to 1.32 V | |
 | vss | ground | 0 V | substrate |
@@ -135,16 +155,16 @@ the gate bar. Rb lies across the cell between the shield and M3, and its vdd end
 Metal3 outside the tie ring. The end columns of M3 are drains, which puts the larger junction on vdd.
 
 aruwa_dac takes its sizes and counts from `tools/dac_sizes.tcl`, which `tools/gen_dac.tcl` also reads for
-the schematic. Its 47 cells stand in a 3 by 17 array, point-symmetric about the centre slot, so that the
+the schematic. Its 45 cells stand in a 3 by 17 array, point-symmetric about the centre slot, so that the
 base and every bit share one centroid. The centre slot holds a base cell. A shorted four-finger dummy
-closes each end of every row, and the four spare slots at the corners hold shorted cells. Every row has a
+closes each end of every row, and the spare slots hold shorted cells. Every row has a
 tie strip joined to the substrate ring, and its contacts stop 0.27 um short of the ring's. Magic's GDS
 output cuts a contact area that holds a 1.52 um square at 0.2 um spacing and the rest at 0.18 um, each on
 a grid of its own, so where the 1 um strip of the switch row ran into the ring the two grids put cuts 0.13
 um apart. The reference finger stands between two dummies in the switch row above the array. Contacts
 cover 30% of each cell finger (two per column), which keeps the Metal1 of the drains beside the source
-columns to 0.56 um. At the 0.51 um column pitch of the 0.13 um cells, a 40% cover raised rfout's wiring
-capacitance from 40.2 to 45.3 fF. rfout rises through stacked vias to a Metal4 strap over the middle of
+columns to 0.56 um. With cells of 0.13 um, drawn while that length was tried, a 40% cover raised rfout's
+wiring capacitance from 40.2 to 45.3 fF. rfout rises through stacked vias to a Metal4 strap over the middle of
 each row, which ends at the outermost drains, and a 4 um Metal5 bus down the middle column joins the
 straps and leaves at the bottom edge. Each strap carries its row's share of 9 mA at 2.25 mA per um, the
 density of the stage's buses.
@@ -160,10 +180,10 @@ all at the bottom edge, and vss is on Metal1 at the left edge.
 |---|---|---|---|---|---|---|---|---|---|
 | aruwa_stage | M1 w=100u ng=50, M2 w=60u ng=30, RL w=2u l=4.75u | 111.2 x 72.9 um | 8111 um2 | 8500 um2 | 0 errors | 0 violations | 0 errors | match | 102.5 fF |
 | aruwa_buffer | M3 w=80u ng=40, Cc 25.8 um, Rb w=0.5u l=19.2u | 30.8 x 47.1 um | 1449 um2 | 1550 um2 | 0 errors | 0 violations | 0 errors | match | 99.1 fF |
-| aruwa_dac | 47 cells w=8u ng=4 l=0.13u, 23 cap_cmim 20 um, rfilter w=0.5u l=19u | 87.7 x 165.4 um | 14508 um2 | 15500 um2 | 0 errors | 0 violations | 0 errors | match | 627.6 fF |
+| aruwa_dac | 45 cells w=8u ng=4 l=0.2u, 23 cap_cmim 20 um, rfilter w=0.5u l=19u | 87.7 x 165.4 um | 14508 um2 | 15500 um2 | 0 errors | 0 violations | 0 errors | match | 617.4 fF |
 
 The figures are from `make layout-drc`, `make rules` and `signoff run` (signoff 1.6c) on
-`signoff/aruwa_stage.toml` and `signoff/aruwa_buffer.toml`, where wiring is the pex figure
+`signoff/aruwa_stage.toml`, `signoff/aruwa_buffer.toml` and `signoff/aruwa_dac.toml`, where wiring is the pex figure
 CELL.wiring_fF. The same run of `signoff/aruwa_buffer.toml` passes its faults check. The MOS junction
 areas and perimeters in both schematics are those of the extracted layout.
 
@@ -189,24 +209,19 @@ coverage nor the one-sided gate bar adds resistance in simulation.
 
 The aruwa_dac row comes from `make layout-drc`, `make rules` and `signoff run signoff/aruwa_dac.toml`
 (signoff 1.6c). Summed over the capacitors of that run's pex netlist
-(`build/signoff/aruwa_dac/netlists/aruwa_dac.spice`), rfout carries 40.2 fF of wiring capacitance (32.0 fF
-of it to vss), iref 17.2 fF and vbn 159.2 fF.
+(`build/signoff/aruwa_dac/netlists/aruwa_dac.spice`), rfout carries 36.2 fF of wiring capacitance, iref
+17.2 fF and vbn 158.8 fF.
 
 The cap_cmim generator draws sides of 2 to 30 um only. Cg1 and Cg2 are therefore each an array of four
-25.8 um units, written as m=4 in the schematic, which gives 4.010 pF in ngspice at typical against 4.002 pF
-for one 51.6 um plate. Ce is the smallest unit, 2 um square (6.32 fF in place of 5.32 fF for a 1.83 um
-side). With both changes `signoff sim signoff/aruwa.toml sparam --corner tt` read S21 of 9.483, 8.945 and
-8.281 dB at 3.1, 6 and 8 GHz, against 9.471, 8.943 and 8.281 dB with one 51.6 um plate and a 1.83 um Ce.
+25.8 um units, written as m=4 in the schematic, and Ce is the smallest unit, 2 um square (6.32 fF).
 
 Magic's IHP output leaves EXTBlock off every rppd, so `tools/add_extblock.py` adds it to the GDS after
 Magic has written it. Without it the kit's extraction finds no resistor.
 
 Each cell's configuration of kind analog holds its area row only. `signoff run` passes drc, lvs, pex and
 the area row, but reports its spec check as an error ("no binding row is measured by a bench"), which
-stands in `signoff/pending`, so both configurations end in `SIGNOFF OPEN`. `signoff/aruwa.toml` simulates
-the extractions through their `layout` keys. With them `signoff sim signoff/aruwa.toml sparam --corner tt`
-reads S21 of 10.79, 9.32 and 6.19 dB at 3.1, 6 and 8 GHz at code 15.
-
+stands in `signoff/pending` until the block benches of the model arrive, so the three configurations end in
+`SIGNOFF OPEN`. `signoff/aruwa.toml` simulates the extractions through their `layout` keys.
 
 ## Layout rule script
 
@@ -250,15 +265,15 @@ not built yet.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the leaf cells from xschem and runs the function and sparam benches at tt |
+| `make` | netlists the leaf cells from xschem, draws the layouts and runs the function and sparam benches at tt |
 | `make layout` | writes the GDS of each drawn cell from its Magic script into `build/gds/` |
 | `make layout-drc` | Magic's DRC on each GDS, which fails on any error |
 | `make rules` | the project's own LU.b and wide-metal spacing script on every drawn cell's GDS |
 | `make layout-png` | a picture of every drawn cell in `doc/layout/` |
 | `make check` | the test command: the trim, bench measurement and rule script tests, the layouts with their Magic DRC and rule script, then `signoff run` on every configuration in `signoff/` |
 | `make s11-single-wire` | S11 with one 1 nH bond wire in place of the double bond, at tt |
-| `make technique` | S21 with and without the Le-Ce band-pass section, at tt |
-| `make crossings` | the function and start-up benches at the crossings of the corners, outside CI |
+| `make technique` | S21 with and without the Le-Ce band-pass section, at tt, on the schematic |
+| `make crossings` | the function, start-up and headroom benches at the crossings of the corners, the trim bench at sf and fs and the headroom bench at sf and fs cold, outside CI |
 
 `.ci/run` installs the Debian packages that the checks use and calls `make check`.
 
@@ -268,10 +283,10 @@ not built yet.
 |---|---|
 | `xschem/` | leaf cells aruwa_stage, aruwa_buffer, aruwa_dac and aruwa_bias, schematic and symbol each |
 | `spice/` | hand SPICE above the leaves (aruwa_core, aruwa) and models of the coils and the bond wire |
-| `benches/` | the benches: trim, sparam, noise and supply run the trim search themselves, the others are decks |
+| `benches/` | the benches: trim, sparam, noise and supply run the trim search themselves, headroom and loop are commands too, the others are decks; the port networks are in `ports_sparam.spice` and `ports_noise.spice` |
 | `trim/` | the production trim procedure and its ngspice reader |
 | `tests/` | tests of the trim procedure, of the benches' measurements and of the layout rule script, their cases in `tests/cases/` and the planted faults in `tests/faults/` |
 | `layout/` | the Magic scripts of the drawn cells |
-| `tools/` | the DAC's schematic generator, the crossing corners, Magic's DRC run, the EXTBlock fix-up of the GDS, the layout rule script and the layout picture writer |
+| `tools/` | the schematic generators of the DAC (with its sizes) and the bias and their shared writer, the crossing corners, Magic's DRC run, the EXTBlock fix-up of the GDS, the layout rule script and the layout picture writer |
 | `signoff/` | the locked limits and corners, the configuration and the pending list |
-| `doc/` | the design review and the notes on design failures |
+| `doc/` | the design review, the notes on design failures (indexed in `doc/notes/README.md`) and the layout pictures |

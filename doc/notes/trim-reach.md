@@ -22,3 +22,7 @@ M3 wide so that the headroom row holds at ss_hot and code 15, and so its tt die 
 both reaches above 1.2 dB and steps under 0.35 dB needs a gain that rises at least as fast in dB at the top
 codes as at the bottom, which a follower whose tail is set by a code-linear DAC does not give. The row
 stays in signoff/pending with its best figure.
+
+On the extracted cells the drawn stage and buffer cost about 1 dB at 6 GHz, so the typical die trims to
+code 15 and no reach is left above it (layout-parasitics.md). The base is now 7.5 LSB, because with 8.5 LSB
+and the larger tail the span at ff_cold fell to 1.79 dB, and the largest step is 0.39 dB at ss.
