@@ -116,7 +116,29 @@ extracted circuit at the trimmed code:
 
 The DAC's share grew with the larger tail that holds the trimmed gain at ss (doc/notes/layout-parasitics.md).
 
-CROSSINGS_PLACEHOLDER
+## Crossings
+
+`make crossings` runs the shortest benches outside CI, from the extracted cells, at the crossings of the
+ranges (corners in `tools/crossings.toml`). Misses stand in `signoff/pending`. Figures from the last run:
+
+| crossing | gain at 6 GHz, code 8 | I1, I2 | settling | least margin over saturation |
+|---|---|---|---|---|
+| ss, 1.08 V, -40 C, worst-case passives | 9.10 dB | 4.82, 0.69 mA | 1.92 us | 67 mV, DAC at code 15 |
+| ff, 1.08 V, 125 C, best-case passives | 7.98 dB | 7.43, 1.10 mA | 0.52 us | -96 mV, M2, open |
+| ss, 1.2 V, 27 C, best-case passives | 9.07 dB | 5.31, 0.89 mA | 0.65 us | 135 mV |
+| ff, 1.2 V, 27 C, worst-case passives | 9.23 dB | 4.95, 0.88 mA | 0.69 us | 145 mV |
+| ss, 1.08 V, 125 C, best-case passives | 7.22 dB | 6.71, 0.99 mA | 0.68 us | -49 mV, DAC at code 15, open |
+
+| skewed corner | bench | figures |
+|---|---|---|
+| sf, 27 C, 1.2 V | trim | code 15, 9.70 dB, span 2.27 dB, largest step 0.37 dB |
+| fs, 27 C, 1.2 V | trim | code 15, 9.75 dB, span 2.39 dB, largest step 0.37 dB |
+| sf, -40 C, 1.08 V | headroom | 73 mV |
+| fs, -40 C, 1.08 V | headroom | 139 mV |
+
+The trimmed gain holds 9 to 11 dB at the skewed corners, and their largest step misses 0.35 dB as at ss.
+At ff, 125 C and 1.08 V with best-case rppd the constant-gm currents are highest and the rppd lowest, which
+puts z, at I2 RL, too close to y for M2.
 
 ## Ports of aruwa
 
