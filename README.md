@@ -116,6 +116,21 @@ extracted circuit at the trimmed code:
 
 The DAC's share grew with the larger tail that holds the trimmed gain at ss (doc/notes/layout-parasitics.md).
 
+## Band-pass section and the single bond wire
+
+`make technique` compares the fold with and without its Le-Ce section on the schematic at tt, each after its
+own trim search:
+
+| S21 after trim | 3.1 GHz | 6 GHz | 8 GHz | trim code |
+|---|---|---|---|---|
+| with Le and Ce | 11.90 dB | 10.06 dB | 9.31 dB | 6 |
+| Le shorted, Ce removed | 14.26 dB | 9.55 dB | 6.33 dB | 15 |
+
+Without the section the choke alone folds the current, and S21 falls by 7.9 dB from 3.1 to 8 GHz. With it
+the fall is 2.6 dB. `make s11-single-wire` replaces the double bond by one 1 nH wire of 0.2 ohm, on the
+extracted cells at tt: S11 is then at most -6.81 dB over the band, which misses -7 dB as the plan expects
+of this case, and S21 at least 7.51 dB.
+
 ## Crossings
 
 `make crossings` runs the shortest benches outside CI, from the extracted cells, at the crossings of the
