@@ -149,6 +149,35 @@ proc aruwa_bench::values {lines names} {
     return $values
 }
 
+proc aruwa_bench::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# subcircuit instances of a netlist as {cell name fields}, continuation
+# lines joined; name is in lower case and fields follow it
+proc aruwa_bench::instances {netlist_text} {
+    set found {}
+    set cell ""
+    foreach line [split [string map {"\n+" " "} $netlist_text] "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            set cell [lindex $fields 1]
+        } elseif {$first eq ".ends"} {
+            set cell ""
+        } elseif {$cell ne "" && [string index $first 0] eq "x"} {
+            lappend found [list $cell $first [lrange $fields 1 end]]
+        }
+    }
+    return $found
+}
+
 # least rise from one code to the next of gains read in code order
 proc aruwa_bench::least_rise {gains} {
     if {[llength $gains] < 2} {

@@ -1,17 +1,10 @@
 source [file join [file dirname [info script]] aruwa_bench.tcl]
 source [file join [file dirname [info script]] headroom_measure.tcl]
 
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 aruwa_bench::run {
-    set core [read_file [file join $aruwa_bench::root spice aruwa_core.spice]]
+    set core [aruwa_bench::read_text [file join $aruwa_bench::root spice aruwa_core.spice]]
     set held {}
-    foreach device [headroom::devices [read_file [aruwa_bench::corner NETLIST]] $core] {
+    foreach device [headroom::devices [aruwa_bench::read_text [aruwa_bench::corner NETLIST]] $core] {
         set reason [headroom::exemption $device]
         if {$reason eq ""} {
             lappend held $device

@@ -8,19 +8,10 @@ namespace eval headroom {
 # instance name of each leaf cell inside aruwa_core
 proc headroom::cell_instances {core_text} {
     set instances [dict create]
-    set inside 0
-    foreach line [split $core_text "\n"] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        set first [string tolower [lindex $fields 0]]
-        if {$first eq ".subckt" && [lindex $fields 1] eq "aruwa_core"} {
-            set inside 1
-        } elseif {$first eq ".ends"} {
-            set inside 0
-        } elseif {$inside && [string index $first 0] eq "x"} {
-            dict set instances [lindex $fields end] $first
+    foreach instance [aruwa_bench::instances $core_text] {
+        lassign $instance cell name fields
+        if {$cell eq "aruwa_core"} {
+            dict set instances [lindex $fields end] $name
         }
     }
     if {[dict size $instances] == 0} {
@@ -29,31 +20,19 @@ proc headroom::cell_instances {core_text} {
     return $instances
 }
 
-# every MOS of the cells as {path gate drain source}; path is the name
-# under aruwa_core, such as xstage.xm1
+# every MOS of the cells as {path model gate drain source}; path is the
+# name under aruwa_core, such as xstage.xm1
 proc headroom::devices {netlist_text core_text} {
     set instances [cell_instances $core_text]
     set devices {}
-    set cell ""
-    set text [string map {"\n+" " "} $netlist_text]
-    foreach line [split $text "\n"] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
+    foreach instance [aruwa_bench::instances $netlist_text] {
+        lassign $instance cell name fields
+        set model [lindex $fields 4]
+        if {![dict exists $instances $cell] || ![regexp {^sg13_lv_(n|p)mos$} $model]} {
             continue
         }
-        set first [string tolower [lindex $fields 0]]
-        if {$first eq ".subckt"} {
-            set cell [lindex $fields 1]
-        } elseif {$first eq ".ends"} {
-            set cell ""
-        } elseif {$cell ne "" && [string index $first 0] eq "x" && [llength $fields] >= 6
-                  && [regexp {^sg13_lv_(n|p)mos$} [lindex $fields 5]]} {
-            if {![dict exists $instances $cell]} {
-                continue
-            }
-            lassign [lrange $fields 1 4] drain gate source
-            lappend devices [list "[dict get $instances $cell].$first" [lindex $fields 5] $gate $drain $source]
-        }
+        lassign $fields drain gate source
+        lappend devices [list "[dict get $instances $cell].$name" $model $gate $drain $source]
     }
     if {[llength $devices] == 0} {
         error "no MOS found in the cells of aruwa_core"

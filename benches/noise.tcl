@@ -2,9 +2,7 @@ source [file join [file dirname [info script]] aruwa_bench.tcl]
 source [file join [file dirname [info script]] noise_measure.tcl]
 
 aruwa_bench::run {
-    set channel [open [aruwa_bench::corner NETLIST] r]
-    noise::learn_stage [read $channel]
-    close $channel
+    noise::learn_stage [aruwa_bench::read_text [aruwa_bench::corner NETLIST]]
 
     set deck [aruwa_bench::write_deck noise $aruwa_bench::noise_ports]
     lassign [aruwa_bench::trimmed_session $deck ac] session result

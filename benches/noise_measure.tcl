@@ -26,28 +26,19 @@ namespace eval noise {
 proc noise::learn_stage {netlist_text} {
     variable stage_devices
     set stage_devices {}
-    set inside 0
-    foreach line [split [string map {"\n+" " "} $netlist_text] "\n"] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
+    foreach instance [aruwa_bench::instances $netlist_text] {
+        lassign $instance cell name fields
+        if {$cell ne "aruwa_stage"} {
             continue
         }
-        set first [string tolower [lindex $fields 0]]
-        if {$first eq ".subckt"} {
-            set inside [expr {[lindex $fields 1] eq "aruwa_stage"}]
-            continue
-        }
-        if {$first eq ".ends" || !$inside || [string index $first 0] ne "x"} {
-            continue
-        }
-        set model [lindex $fields 5]
-        set ends [lsort [list [lindex $fields 1] [lindex $fields 3]]]
+        set model [lindex $fields 4]
+        set ends [lsort [list [lindex $fields 0] [lindex $fields 2]]]
         if {$model eq "sg13_lv_nmos" && $ends eq {rfin x}} {
-            lappend stage_devices "xstage.$first." m1
+            lappend stage_devices "xstage.$name." m1
         } elseif {$model eq "sg13_lv_pmos" && $ends eq {y z}} {
-            lappend stage_devices "xstage.$first." m2
-        } elseif {[lindex $fields 4] eq "rppd" && "z" in [lrange $fields 1 2]} {
-            lappend stage_devices "xstage.$first." rl
+            lappend stage_devices "xstage.$name." m2
+        } elseif {[lindex $fields 3] eq "rppd" && "z" in [lrange $fields 0 1]} {
+            lappend stage_devices "xstage.$name." rl
         }
     }
 }
