@@ -10,7 +10,7 @@ set rb_l 19.2
 # follower's 9 mA
 set bus_width 4.0
 set column_vias 4
-set shield_overhang 1.4
+set shield_overhang 0.3
 set ring 0.6
 
 proc snap {value} {
@@ -66,8 +66,8 @@ proc stack {from to x1 y1 x2 y2} {
     }
 }
 
-# diffusion ring with contacts, metal1 left open over the gap in the bottom side
-proc tie_ring {diffusion contact x1 y1 x2 y2 width gap} {
+# diffusion ring with contacts under metal1
+proc tie_ring {diffusion contact x1 y1 x2 y2 width} {
     set inset 0.15
     set edge 0.05
     set a [expr {$x1 + $edge}]
@@ -80,15 +80,10 @@ proc tie_ring {diffusion contact x1 y1 x2 y2 width gap} {
     rect $diffusion [expr {$x2 - $width}] $b $c $d
 
     set lanes [list \
+        $x1 $y1 $x2 [expr {$y1 + $width}] \
         $x1 [expr {$y2 - $width}] $x2 $y2 \
         $x1 $y1 [expr {$x1 + $width}] $y2 \
         [expr {$x2 - $width}] $y1 $x2 $y2]
-    if {[llength $gap] == 2} {
-        lappend lanes $x1 $y1 [lindex $gap 0] [expr {$y1 + $width}] \
-            [lindex $gap 1] $y1 $x2 [expr {$y1 + $width}]
-    } else {
-        lappend lanes $x1 $y1 $x2 [expr {$y1 + $width}]
-    }
     foreach {a b c d} $lanes {
         rect m1 $a $b $c $d
         rect $contact [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
@@ -113,12 +108,13 @@ load aruwa_buffer
 box 0 0 0 0
 
 # coupling capacitor, top plate on z. a metal1 shield on rfout lies under
-# its bottom plate and a little past it, so that the plate's load at g
-# swings with the follower's output instead of sitting on the substrate.
-# the shield stays under 30 um, the widest metal1 that needs no slits.
+# its bottom plate, so that the plate's load at g swings with the
+# follower's output instead of sitting on the substrate. extraction showed
+# no gain from a wider overhang.
 set cc [place cap_cmim Cc $shield_overhang $shield_overhang [list w $cc_side l $cc_side]]
+set plate_right [lindex $cc 2]
 set plate_top [lindex $cc 3]
-set shield_right [expr {[lindex $cc 2] + $shield_overhang}]
+set shield_right [expr {$plate_right + $shield_overhang}]
 set shield_top [expr {$plate_top + $shield_overhang}]
 rect m1 0 0 $shield_right $shield_top
 
@@ -130,24 +126,13 @@ set m3_width [expr {$pitch * $m3_nf + 0.3}]
 set dummy_width [expr {$pitch + 0.3}]
 set m3_height [expr {$finger + 0.74}]
 
-set left_dummy [expr {[lindex $cc 0] + 1.2}]
+set left_dummy [expr {$ring + 2.0}]
 set m3_x [expr {$left_dummy + $dummy_width + 0.3}]
 set right_dummy [expr {$m3_x + $m3_width + 0.3}]
 set ring_right [expr {$right_dummy + $dummy_width + 0.6 + $ring}]
 set gate_left [expr {$m3_x + 0.15}]
-set gate_right [expr {$gate_left + 0.6}]
 
-# gate bias resistor lying under the follower, its pads 1.21 um in from
-# the ends and 1.27 um up from the bottom once turned
-set rb_x [expr {$gate_right + 0.5}]
-set rb_y [expr {$shield_top + 0.5}]
-set rb [place rppd Rb $rb_x $rb_y [list w $rb_w l $rb_l bar 0] 90]
-set rb_pad_y [expr {[lindex $rb 1] + 1.27}]
-set rb_g_x [expr {[lindex $rb 0] + 1.21}]
-set rb_vdd_x [expr {[lindex $rb 2] - 1.21}]
-set tap_y [expr {$rb_pad_y - 0.5}]
-set block_y [expr {[lindex $rb 3] + 0.3}]
-
+set block_y [expr {$shield_top + 0.6}]
 set source_bottom [expr {$block_y + $ring + 0.4}]
 set source_top [expr {$source_bottom + $bus_width}]
 set m3_y [expr {$source_top + 0.6}]
@@ -159,16 +144,26 @@ mos sg13_lv_nmos M3 $m3_x $m3_y $m3_w $m3_l $m3_nf
 dummy sg13_lv_nmos D1 $left_dummy $m3_y $finger $m3_l
 dummy sg13_lv_nmos D2 $right_dummy $m3_y $finger $m3_l
 
-# gate leaves through a gap in the bottom of the ring
-tie_ring psd psc 0 $block_y $ring_right $ring_top $ring \
-    [list [expr {$gate_left - 0.4}] [expr {$gate_right + 0.4}]]
+tie_ring psd psc 0 $block_y $ring_right $ring_top $ring
 rect m1 [expr {$ring / 2}] [expr {$m3_y + 0.8}] $left_dummy [expr {$m3_y + 1.4}]
 rect m1 [expr {$right_dummy + $dummy_width}] [expr {$m3_y + 0.8}] [expr {$ring_right - $ring / 2}] [expr {$m3_y + 1.4}]
+
+# gate bias resistor standing beside the ring, its upper pad inside the
+# drain bus. the generator's box ends 0.43 um past the body and the pads
+# sit 0.19 um in from its ends. guard 0 as in the kit's own rppd cell,
+# because the guard ring loaded the pad on g.
+set rb_x [expr {max($shield_right + 0.3, $ring_right + 0.5)}]
+set rb_y [expr {$drain_top - 0.3 + 0.19 - 0.86 - $rb_l}]
+set rb [place rppd Rb $rb_x $rb_y [list w $rb_w l $rb_l bar 0 guard 0]]
+set rb_pad_x [expr {([lindex $rb 0] + [lindex $rb 2]) / 2}]
+set rb_g_y [expr {[lindex $rb 1] + 0.19}]
+set rb_vdd_y [expr {[lindex $rb 3] - 0.19}]
+set right [expr {[lindex $rb 2] + 0.3}]
 
 # sources down to rfout, drains up to vdd, each through vias at the end of
 # its column. the end columns are drains, so the larger junction sits on
 # vdd, and only the source columns face the gate bar below.
-rect m2 $m3_x $source_bottom [expr {$m3_x + $m3_width}] $source_top
+rect m2 [expr {$m3_x + $pitch}] $source_bottom $right $source_top
 rect m2 $m3_x $drain_bottom [expr {$m3_x + $m3_width}] $drain_top
 set column_top [expr {$m3_y + $finger + 0.3}]
 set column_bottom [expr {$m3_y + 0.44}]
@@ -186,34 +181,27 @@ for {set i 0} {$i <= $m3_nf} {incr i} {
     }
 }
 
-# net g: gate, Cc bottom plate and Rb
-rect m1 $gate_left $tap_y $gate_right [expr {$m3_y + 0.23}]
-stack 1 5 $gate_left $tap_y $gate_right [expr {$tap_y + 1.0}]
-rect m5 $gate_left [expr {$plate_top - 0.6}] $gate_right $tap_y
-rect m2 $gate_left [expr {$rb_pad_y - 0.3}] [expr {$rb_g_x + 0.3}] [expr {$rb_pad_y + 0.3}]
+# net g: the gate bar's end climbs to metal5 left of the first source stub
+# and drops straight onto the plate. Rb's lower pad joins the plate's right
+# edge on metal5.
+set stack_left [expr {$gate_left - 0.56}]
+set stack_right [expr {$gate_left - 0.06}]
+set stack_bottom [expr {$source_top - 0.6}]
+stack 1 5 $stack_left $stack_bottom $stack_right [expr {$m3_y - 0.27}]
+rect m1 [expr {$stack_left - 0.05}] $stack_bottom [expr {$gate_left + 0.24}] [expr {$m3_y - 0.22}]
+rect m1 $gate_left $stack_bottom [expr {$gate_left + 0.24}] [expr {$m3_y + 0.23}]
+rect m5 [expr {$stack_left - 0.05}] [expr {$plate_top - 0.6}] [expr {$stack_right + 0.05}] $stack_bottom
+stack 2 5 [expr {$rb_pad_x - 0.25}] [expr {$rb_g_y - 0.25}] [expr {$rb_pad_x + 0.25}] [expr {$rb_g_y + 0.25}]
+rect m5 [expr {$plate_right - 0.6}] [expr {$rb_g_y - 0.3}] [expr {$rb_pad_x + 0.3}] [expr {$rb_g_y + 0.3}]
 
-# Rb's guard ring to the tie ring
-set rb_middle [expr {([lindex $rb 0] + [lindex $rb 2]) / 2}]
-rect m1 [expr {$rb_middle - 0.5}] [expr {[lindex $rb 3] - 0.68}] [expr {$rb_middle + 0.5}] [expr {$block_y + $ring}]
-
-# Rb up to the vdd bus on metal3, outside the ring
-set riser [expr {$ring_right + 0.5}]
-rect m2 [expr {$rb_vdd_x - 0.3}] [expr {$rb_pad_y - 0.3}] [expr {$riser + 1.0}] [expr {$rb_pad_y + 0.3}]
-stack 2 3 $riser [expr {$rb_pad_y - 0.3}] [expr {$riser + 1.0}] [expr {$rb_pad_y + 0.3}]
-rect m3 $riser [expr {$rb_pad_y - 0.3}] [expr {$riser + 1.0}] $drain_top
-rect m2 [expr {$m3_x + $m3_width}] $drain_bottom [expr {$riser + 1.0}] $drain_top
-stack 2 3 $riser $drain_bottom [expr {$riser + 1.0}] $drain_top
-
-# rfout out to the right edge and down to the shield
-set link [expr {$riser + 1.5}]
-set right [expr {$link + 2.0}]
-rect m2 [expr {$m3_x + $m3_width}] $source_bottom $right $source_top
-rect m2 $link [expr {$shield_top - 2.0}] $right $source_top
-rect m1 [expr {$shield_right - 1.0}] [expr {$shield_top - 2.0}] $right $shield_top
-stack 1 2 $link [expr {$shield_top - 1.8}] $right [expr {$shield_top - 0.2}]
+# vdd across to Rb's upper pad, rfout down to the shield
+rect m2 [expr {$m3_x + $m3_width}] [expr {$rb_vdd_y - 0.3}] [expr {$rb_pad_x + 0.3}] $drain_top
+set tap_left [expr {$m3_x + $m3_width - 2.0}]
+rect m2 $tap_left [expr {$shield_top - 1.6}] [expr {$m3_x + $m3_width}] $source_bottom
+stack 1 2 $tap_left [expr {$shield_top - 1.55}] [expr {$m3_x + $m3_width}] [expr {$shield_top - 0.25}]
 
 # ports
-pin rfout m2 [expr {$right - 0.5}] $source_bottom $right $source_top
+pin rfout m2 [expr {$right - 2.0}] $source_bottom $right $source_top
 rect m2 $m3_x $drain_top [expr {$m3_x + $m3_width}] $ring_top
 pin vdd m2 $m3_x [expr {$ring_top - 0.5}] [expr {$m3_x + $m3_width}] $ring_top
 pin vss m1 0 [expr {$block_y + 1.0}] $ring [expr {$block_y + 2.0}]
