@@ -4,9 +4,9 @@ set base_cells 15
 set bit_cells {2 4 8 16}
 
 # micrometres
-set cell_finger 2.0
+set cell_finger 1.5
 set cell_fingers 4
-set cell_length 0.2
+set cell_length 0.13
 set reference_fingers 2
 set filter_width 0.5
 set filter_length 19.0
