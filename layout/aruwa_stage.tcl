@@ -14,15 +14,20 @@ set cg_columns 2
 set cg_rows 2
 
 # contacts cover part of each finger's width (%), which shortens the run of
-# drain metal beside source metal, and each column ends in two vias
+# drain metal beside source metal. 20% leaves one contact per column of M2.
 set m1_coverage 50
-set m2_coverage 35
+set m2_coverage 20
 set column_vias 2
 
 # M2 carries under 1 mA, so its buses are narrow
 set bus_width 4.0
 set m2_bus_width 1.0
 set ring 0.6
+
+# z leaves M2 on a strap across the middle of the device. its end carries
+# all of M2's current, which the width keeps under 2.25 mA per um up to 1.35 mA.
+set strap_metal 3
+set strap_width 0.6
 
 proc snap {value} {
     return [expr {round($value * 200) / 200.0}]
@@ -129,9 +134,12 @@ proc finish {cell} {
 # through vias at its own end of the column, so that drain and source
 # columns run side by side over the contacted length alone. when stacked
 # is set, the upper columns climb to a metal5 bar over the device instead
-# of a bus above it.
-proc block {device name x y w l nf coverage bus_width stacked upper} {
-    global ring column_vias
+# of a bus above it. when strap names a metal, the lower columns rise
+# through vias on their own contacts to a strap of that metal across the
+# middle of the device in place of the lower bus, and the upper columns end
+# in one via, which keeps their metal2 away from the strap's pads.
+proc block {device name x y w l nf coverage bus_width stacked upper strap} {
+    global ring column_vias strap_width
     set finger [expr {double($w) / $nf}]
     set pitch [expr {$l + 0.38}]
     set width [expr {$pitch * $nf + 0.3}]
@@ -144,7 +152,7 @@ proc block {device name x y w l nf coverage bus_width stacked upper} {
     set x0 [expr {$x + $well_gap}]
     set y0 [expr {$y + $well_gap}]
     set low_bottom [expr {$y0 + $ring + 0.4}]
-    set low_top [expr {$low_bottom + $bus_width}]
+    set low_top [expr {$low_bottom + ($strap ? 0 : $bus_width)}]
     set device_y [expr {$low_top + 0.6}]
     set high_bottom [expr {$device_y + $height + 0.6}]
     set high_top [expr {$high_bottom + $high_width}]
@@ -180,7 +188,7 @@ proc block {device name x y w l nf coverage bus_width stacked upper} {
     set contacted [expr {($finger - 0.14) * $coverage / 100.0}]
     set contact_top [expr {$middle + $contacted / 2}]
     set contact_bottom [expr {$middle - $contacted / 2}]
-    set cut [expr {0.41 * $column_vias - 0.21}]
+    set cut [expr {0.41 * ($strap ? 1 : $column_vias) - 0.21}]
     set high_via [expr {$device_y + $finger + 0.255 - $cut}]
     set low_via [expr {$device_y + 0.485}]
     for {set i 0} {$i <= $nf} {incr i} {
@@ -197,6 +205,13 @@ proc block {device name x y w l nf coverage bus_width stacked upper} {
             } else {
                 rect m2 $column [expr {$high_via - 0.045}] [expr {$column + 0.2}] $high_bottom
             }
+        } elseif {$strap} {
+            for {set level 1} {$level < $strap} {incr level} {
+                rect via$level $column [expr {$middle - 0.1}] [expr {$column + 0.2}] [expr {$middle + 0.1}]
+                if {$level > 1} {
+                    rect m$level $metal [expr {$middle - 0.29}] [expr {$metal + 0.26}] [expr {$middle + 0.29}]
+                }
+            }
         } else {
             rect m1 $metal [expr {$device_y + 0.44}] [expr {$metal + 0.26}] $contact_bottom
             rect via1 $column $low_via [expr {$column + 0.2}] [expr {$low_via + $cut}]
@@ -204,8 +219,14 @@ proc block {device name x y w l nf coverage bus_width stacked upper} {
         }
     }
 
-    # buses, or the bar in place of the upper one
-    rect m2 $device_x $low_bottom [expr {$device_x + $width}] $low_top
+    # buses, or a bar or strap in place of one
+    if {$strap} {
+        set low_bottom [expr {$middle - $strap_width / 2}]
+        set low_top [expr {$middle + $strap_width / 2}]
+        rect m$strap $device_x $low_bottom [expr {$device_x + $width}] $low_top
+    } else {
+        rect m2 $device_x $low_bottom [expr {$device_x + $width}] $low_top
+    }
     if {$stacked} {
         set high_bottom [expr {$high_via + $cut / 2 - 0.95}]
         set high_top [expr {$high_bottom + 1.9}]
@@ -254,7 +275,7 @@ set row [expr {$caps_top + 4.6}]
 
 # input device M1 above Cg1. its drains on x climb to the bar, and x
 # takes the inner columns, which keeps it clear of the dummies.
-set m1 [block sg13_lv_nmos M1 0 $row $m1_w $m1_l $m1_nf $m1_coverage $bus_width 1 1]
+set m1 [block sg13_lv_nmos M1 0 $row $m1_w $m1_l $m1_nf $m1_coverage $bus_width 1 1 0]
 set gate [dict get $m1 gate_left]
 stack 1 6 $gate $channel [expr {$gate + 2.0}] [expr {$channel + 2.0}]
 rect m1 $gate $channel [expr {$gate + 0.6}] $row
@@ -274,7 +295,7 @@ rect m6 $feed [expr {$low_bottom - 0.5}] [expr {[lindex $cin 0] + 1.5}] [expr {$
 rect m5 [expr {[lindex $cin 0] + 1.0}] [expr {$caps_top - 0.5}] [expr {[lindex $cin 0] + 3.0}] [expr {[lindex $cin 1] + 0.6}]
 
 # fold device M2 above Cg2
-set m2 [block sg13_lv_pmos M2 [expr {[lindex $cg2 0] + 1.0}] $row $m2_w $m2_l $m2_nf $m2_coverage $m2_bus_width 0 0]
+set m2 [block sg13_lv_pmos M2 [expr {[lindex $cg2 0] + 1.0}] $row $m2_w $m2_l $m2_nf $m2_coverage $m2_bus_width 0 0 $strap_metal]
 set gate [dict get $m2 gate_left]
 stack 1 6 $gate $channel [expr {$gate + 2.0}] [expr {$channel + 2.0}]
 rect m1 $gate $channel [expr {$gate + 0.6}] $row
@@ -289,25 +310,32 @@ set well_ring [expr {[dict get $m2 inner_top] - $ring}]
 rect m2 [dict get $m2 device_left] $high_top [dict get $m2 device_right] [dict get $m2 inner_top]
 rect via1 [dict get $m2 device_left] [expr {$well_ring + 0.15}] [dict get $m2 device_right] [expr {$well_ring + 0.45}]
 
-# Ce on y, beside the top of M2
+# Ce on y, left of M2 over the gap between the banks
 set y_left [expr {([dict get $m2 device_left] + [dict get $m2 device_right]) / 2 - 2.0}]
 set y_bottom [dict get $m2 high_bottom]
 # topvia2 needs 1.9 um, more than the narrow bus
 stack 2 7 $y_left $y_bottom [expr {$y_left + 4.0}] [expr {max($high_top, $y_bottom + 2.0)}]
-set ce [place cap_cmim Ce [expr {[dict get $m2 right] + 1.5}] [expr {($y_bottom + $high_top - $ce_side) / 2 - 0.6}] [list w $ce_side l $ce_side]]
+set ce [place cap_cmim Ce [expr {[lindex $cg2 0] - 3.0}] [expr {($y_bottom + $high_top - $ce_side) / 2 - 0.6}] [list w $ce_side l $ce_side]]
 set ce_middle [expr {([lindex $ce 1] + [lindex $ce 3]) / 2}]
-rect m6 $y_left [expr {$ce_middle - 0.82}] [expr {([lindex $ce 0] + [lindex $ce 2]) / 2}] [expr {$ce_middle + 0.82}]
-set strap [expr {[lindex $ce 0] + 0.2}]
-rect m5 $strap [expr {$caps_top - 0.5}] [expr {$strap + 1.0}] [expr {[lindex $ce 1] + 0.6}]
+rect m6 [expr {([lindex $ce 0] + [lindex $ce 2]) / 2}] [expr {$ce_middle - 0.82}] $y_left [expr {$ce_middle + 0.82}]
+set ce_tie [expr {[lindex $ce 0] + 0.2}]
+rect m5 $ce_tie [expr {[lindex $cg1 3] - 2.5}] [expr {$ce_tie + 1.0}] [expr {[lindex $ce 1] + 0.6}]
 
-# load RL from z to vss
-set rl [place rppd RL [expr {[lindex $ce 0] + 3.0}] $row [list w $rl_w l $rl_l bar 0]]
-lassign $rl rl_left rl_bottom rl_right rl_top
-set rl_x [expr {$rl_left + 1.02 + $rl_w / 2.0}]
+# load RL beside M2, its upper end level with the z strap. the generator
+# puts the middle of that end 1.21 um below the top of the cell. the guard's
+# upper side, which runs beside z, has no contacts and no metal.
 set z_bottom [dict get $m2 low_bottom]
 set z_top [dict get $m2 low_top]
-rect m2 [dict get $m2 device_right] $z_bottom [expr {$rl_x + 0.5}] $z_top
-rect m2 [expr {$rl_x - 0.5}] $z_bottom [expr {$rl_x + 0.5}] [expr {$rl_top - 0.95}]
+set z_middle [expr {($z_bottom + $z_top) / 2}]
+set rl [place rppd RL [dict get $m2 right] $row [list w $rl_w l $rl_l bar 0 gtc 0 full_metal 0]]
+select cell RL
+move to [lindex $rl 0] [snap [expr {$z_middle + 1.21 - [lindex $rl 3] + [lindex $rl 1]}]]
+set rl [box values]
+select clear
+lassign $rl rl_left rl_bottom rl_right rl_top
+set rl_x [expr {$rl_left + 1.02 + $rl_w / 2.0}]
+rect m$strap_metal [dict get $m2 device_right] $z_bottom [expr {$rl_x + $strap_width / 2}] $z_top
+stack 2 $strap_metal [expr {$rl_x - 0.2}] [expr {$z_middle - 0.1}] [expr {$rl_x + 0.2}] [expr {$z_middle + 0.1}]
 rect m1 [expr {$rl_x - 0.6}] [expr {$rl_bottom + 0.45}] [expr {$rl_x + 0.6}] [expr {$rl_bottom + 1.3}]
 rect m1 [expr {[dict get $m2 right] - $ring / 2}] [expr {$row + 0.2}] [expr {$rl_left + 0.6}] [expr {$row + 0.65}]
 
@@ -320,7 +348,7 @@ rect m7 $x_left [dict get $m1 high_bottom] [expr {$x_left + 2.0}] $top
 pin x m7 $x_left [expr {$top - 0.5}] [expr {$x_left + 2.0}] $top
 rect m7 $y_left $y_bottom [expr {$y_left + 4.0}] $top
 pin y m7 $y_left [expr {$top - 0.5}] [expr {$y_left + 4.0}] $top
-rect m2 [expr {$rl_x - 0.5}] [expr {$rl_top - 1.5}] [expr {$rl_x + 0.5}] $top
+rect m2 [expr {$rl_x - 0.15}] $z_middle [expr {$rl_x + 0.15}] $top
 pin z m2 [expr {$rl_x - 0.5}] [expr {$top - 0.5}] [expr {$rl_x + 0.5}] $top
 pin rfin m2 0 $low_bottom 0.5 $low_top
 set middle [expr {[lindex $cg1 1] + 0.9 + $cg_side / 2}]

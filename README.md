@@ -174,15 +174,20 @@ M2 and M3 have 2 um fingers and a shorted dummy finger at each end, and sit insi
 has its own n-well with an n-tap ring on y, its bulk. The coil terminals x and y are on TopMetal2, and
 every port is labelled on metal at the cell edge.
 
-The finger columns of M1, M2 and M3 carry Metal1 over their contacts only. Each column leaves through vias
-at its own end, drains on one side of the device and sources on the other, so that drain and source metal
-run side by side only over the contacted length. The columns of M1 and M2 end in two vias, and those of M3
-in four, which keeps most of the follower's current out of their Metal1. The contacts cover 50% of each
-finger's width in M1, 35% in M2 and all of it in M3. The gates are joined by a Metal1 bar below the fingers
-alone. The drains of M1 on x climb through stacked vias to a 1.9 um Metal5 bar over the device, and x takes
-the inner columns, so that its junction is the smaller one and no x column faces a dummy. The remaining
-buses of M1 and M3 are 4 um of Metal2, for up to 8 mA in M1 and 9 mA in M3 at the fast hot corner. Those of
-M2, which carries under 1 mA, are 1 um wide.
+The finger columns of M1, M2 and M3 carry Metal1 over their contacts only. Each column of M1 and M3, and each
+source column of M2, leaves through vias at its own end, drains on one side of the device and sources on the
+other, so that drain and source metal run side by side only over the contacted length. The columns of M1 end
+in two vias, the source columns of M2 in one, and those of M3 in four, which keeps most of the follower's
+current out of their Metal1. The contacts cover 50% of each finger's width in M1, 20% in M2 (one contact per
+column) and all of it in M3. The gates are joined by a Metal1 bar below the fingers alone. The drains of M1 on
+x climb through stacked vias to a 1.9 um Metal5 bar over the device, and x takes the inner columns, so that
+its junction is the smaller one and no x column faces a dummy. The remaining buses of M1 and M3 are 4 um of
+Metal2, for up to 8 mA in M1 and 9 mA in M3 at the fast hot corner. The source bus of M2 (y) is 1 um of Metal2
+above the device. The drains of M2 on z rise through vias on their own contacts to a 0.6 um Metal3 strap
+across the middle of the device, which keeps z over the gates and diffusion rather than over the n-well, and
+there is no bus below the device. RL stands just outside the tie ring of M2 with its z end level with the
+strap, and z leaves it on a 0.3 um Metal2 line to the top edge. The upper side of RL's guard ring, beside z,
+has no contacts and no metal. Ce lies left of M2 over the gap between the gate banks.
 
 In aruwa_buffer Cc is one 25.8 um unit with its top plate on z. A Metal1 shield on rfout lies under its bottom
 plate and 1.4 um past it, so that the plate's capacitance goes to the follower's output, which follows g,
@@ -215,7 +220,7 @@ all at the bottom edge, and vss is on Metal1 at the left edge.
 
 | cell | devices | size | area | budget | Magic DRC | rule script | KLayout DRC | LVS | wiring |
 |---|---|---|---|---|---|---|---|---|---|
-| aruwa_stage | M1 w=100u ng=50, M2 w=60u ng=30, RL w=2u l=4.75u | 111.2 x 72.9 um | 8111 um2 | 8500 um2 | 0 errors | 0 violations | 0 errors | match | 102.5 fF |
+| aruwa_stage | M1 w=100u ng=50, M2 w=60u ng=30, RL w=2u l=4.75u | 111.2 x 71.9 um | 8000 um2 | 8500 um2 | 0 errors | 0 violations | 0 errors | match | 97.7 fF |
 | aruwa_buffer | M3 w=80u ng=40, Cc 25.8 um, Rb w=0.5u l=19.2u | 30.8 x 47.1 um | 1449 um2 | 1550 um2 | 0 errors | 0 violations | 0 errors | match | 99.1 fF |
 | aruwa_dac | 45 cells w=8u ng=4 l=0.2u, 23 cap_cmim 20 um, rfilter w=0.5u l=19u | 87.7 x 165.4 um | 14508 um2 | 15500 um2 | 0 errors | 0 violations | 0 errors | match | 617.4 fF |
 
@@ -231,9 +236,9 @@ The wiring capacitance between the RF nets is the sum of the `Cw` lines for each
 |---|---|
 | rfin to x | 9.0 fF |
 | x to vss, to vg1 | 3.4 fF, 1.4 fF |
-| y to z | 5.8 fF |
+| y to z | 3.5 fF |
 | y to vss, to vg2 | 3.9 fF, 4.4 fF |
-| z to vss, to vg2 | 2.8 fF, 1.9 fF |
+| z to vss, to vg2 | 1.8 fF, 0.6 fF |
 | g to rfout | 10.9 fF |
 | g to vss, to vdd | 8.0 fF, 1.8 fF |
 | z to vss in aruwa_buffer | 3.3 fF |
