@@ -48,6 +48,21 @@ print gain6_db
     }
     variable band_figures {s21_min_db s11_max_db s21_min_wide_db s21_3g1_db s21_6g_db s21_8g_db droop_db}
 
+    # supply and trim pins of a block bench, driven as in the fixture
+    variable block_pins {
+.param trim3=1 trim2=0 trim1=0 trim0=0
+vtrim3 t3 0 {trim3*vdd}
+vtrim2 t2 0 {trim2*vdd}
+vtrim1 t1 0 {trim1*vdd}
+vtrim0 t0 0 {trim0*vdd}
+rtrim3 t3 trim3 1k
+rtrim2 t2 trim2 1k
+rtrim1 t1 trim1 1k
+rtrim0 t0 trim0 1k
+.param ramp=10n
+vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+}
+
     # idle current from a transient, because an operating point can settle a
     # self-biased reference in a wrong state
     variable idle_measure {
@@ -72,12 +87,31 @@ proc aruwa_bench::seed {} {
     return 1
 }
 
+# schematic netlists of cells that the configuration leaves out, for a
+# block bench that simulates one drawn cell among the others
+proc aruwa_bench::schematics {cells} {
+    variable root
+    set paths {}
+    foreach cell $cells {
+        set path [file join $root build netlist $cell.spice]
+        if {![file readable $path]} {
+            error "schematic netlist $path is missing"
+        }
+        lappend paths $path
+    }
+    return $paths
+}
+
 # deck of header, cells, levels above them and the bench's own ports;
-# edits maps netlist or a level to regsub pairs applied to a copy of it
-proc aruwa_bench::write_deck {name ports {edits {}}} {
+# edits maps netlist or a level to regsub pairs applied to a copy of it,
+# and cells names schematic netlists to add to the configuration's
+proc aruwa_bench::write_deck {name ports {edits {}} {cells {}}} {
     variable root
 
     set sources [dict create netlist [corner NETLIST]]
+    foreach path [schematics $cells] {
+        dict set sources [file rootname [file tail $path]] $path
+    }
     foreach level {surroundings aruwa_core aruwa} {
         dict set sources $level [file join $root spice $level.spice]
     }
@@ -106,6 +140,23 @@ proc aruwa_bench::write_deck {name ports {edits {}}} {
     }
     puts $channel ".include [file join $root benches fixture.spice]"
     puts $channel $ports
+    puts $channel ".end"
+    close $channel
+    return $path
+}
+
+# deck of header, the drawn cell, schematic cells and a circuit of the
+# bench's own, with no level above the cells
+proc aruwa_bench::block_deck {name cells circuit} {
+    set path [file join [corner DIR] $name.cir]
+    set channel [open $path w]
+    puts $channel "aruwa $name bench"
+    puts $channel ".include [corner HEADER]"
+    puts $channel ".include [corner NETLIST]"
+    foreach schematic [schematics $cells] {
+        puts $channel ".include $schematic"
+    }
+    puts $channel $circuit
     puts $channel ".end"
     close $channel
     return $path
@@ -194,6 +245,58 @@ proc aruwa_bench::least_rise {gains} {
         }
     }
     return $least
+}
+
+# steps between neighbouring codes of {code value} pairs, which may come
+# in any order but must cover a run of codes once each
+proc aruwa_bench::steps {readings} {
+    if {[llength $readings] < 2} {
+        error "steps need two codes, got [llength $readings]"
+    }
+    foreach reading $readings {
+        if {[llength $reading] != 2} {
+            error "reading '$reading' is not a code and a value"
+        }
+        lassign $reading code value
+        if {![string is integer -strict $code]} {
+            error "code '$code' is not a whole number"
+        }
+        if {![aruwa_trim::is_number $value]} {
+            error "value at code $code is not a number: '$value'"
+        }
+    }
+    set sorted [lsort -integer -index 0 $readings]
+    set codes [lmap reading $sorted {lindex $reading 0}]
+    for {set index 1} {$index < [llength $codes]} {incr index} {
+        if {[lindex $codes $index] != [lindex $codes $index-1] + 1} {
+            error "codes $codes are not a run of codes once each"
+        }
+    }
+
+    set least {}
+    set largest {}
+    foreach low [lrange $sorted 0 end-1] high [lrange $sorted 1 end] {
+        set step [expr {[lindex $high 1] - [lindex $low 1]}]
+        if {$least eq "" || $step < $least} {
+            set least $step
+            set least_code [lindex $low 0]
+        }
+        if {$largest eq "" || $step > $largest} {
+            set largest $step
+            set largest_code [lindex $low 0]
+        }
+    }
+    return [dict create least $least least_code $least_code largest $largest largest_code $largest_code \
+        span [expr {[lindex $sorted end 1] - [lindex $sorted 0 1]}] count [llength $sorted]]
+}
+
+# a step in units of the mean step over the codes of steps
+proc aruwa_bench::in_lsb {step steps} {
+    set span [dict get $steps span]
+    if {$span <= 0} {
+        error "no LSB: the span over the codes is $span"
+    }
+    return [expr {$step * ([dict get $steps count] - 1) / $span}]
 }
 
 proc aruwa_bench::figure {name value} {

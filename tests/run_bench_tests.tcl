@@ -136,6 +136,54 @@ check "least rise of one gain or a garbled one fails" {
     expect {[catch {aruwa_bench::least_rise {8.0 x 8.2}}]} "a garbled gain gave a rise"
 }
 
+# steps between codes: currents of a DAC whose step from code 2 to 3 is
+# the least and from code 1 to 2 the largest
+set dac_currents {{0 100.0} {1 110.0} {2 125.0} {3 126.0} {4 140.0}}
+
+check "code steps of a known DAC" {
+    set steps [aruwa_bench::steps $dac_currents]
+    expect {[near [dict get $steps least] 1.0 1e-9]} "least [dict get $steps least], wanted 1"
+    expect {[dict get $steps least_code] == 2} "least from code [dict get $steps least_code], wanted 2"
+    expect {[near [dict get $steps largest] 15.0 1e-9]} "largest [dict get $steps largest], wanted 15"
+    expect {[dict get $steps largest_code] == 1} "largest from code [dict get $steps largest_code], wanted 1"
+    expect {[near [dict get $steps span] 40.0 1e-9]} "span [dict get $steps span], wanted 40"
+    expect {[near [aruwa_bench::in_lsb 15.0 $steps] 1.5 1e-9]} "largest [aruwa_bench::in_lsb 15.0 $steps] LSB, wanted 1.5"
+}
+
+check "code steps, codes in either order" {
+    set falling {{0 -6.0} {1 -5.8} {2 -5.9} {3 -5.7}}
+    foreach readings [list $falling [lreverse $falling] [lreverse $dac_currents]] \
+            least {-0.1 -0.1 1.0} code {1 1 2} {
+        set steps [aruwa_bench::steps $readings]
+        expect {[near [dict get $steps least] $least 1e-9]} "least [dict get $steps least] from $readings, wanted $least"
+        expect {[dict get $steps least_code] == $code} "least from code [dict get $steps least_code] of $readings, wanted $code"
+    }
+    set steps [aruwa_bench::steps [lreverse $falling]]
+    expect {[near [dict get $steps span] 0.3 1e-9]} "span [dict get $steps span] of reversed readings, wanted 0.3"
+}
+
+check "code steps of a missing, repeated or garbled code fail" {
+    expect {[catch {aruwa_bench::steps {{0 1.0}}}]} "one code gave a step"
+    expect {[catch {aruwa_bench::steps {{0 1.0} {2 1.2} {3 1.3}}} message]} "a missing code gave steps"
+    expect {[string match "*run of codes*" $message]} "failed for another reason: $message"
+    expect {[catch {aruwa_bench::steps {{0 1.0} {1 1.2} {1 1.2}}}]} "a repeated code gave steps"
+    expect {[catch {aruwa_bench::steps {{0 1.0} {1 nan} {2 1.3}}} message]} "nan was taken as a value"
+    expect {[string match "*not a number*" $message]} "failed for another reason: $message"
+    expect {[catch {aruwa_bench::steps {{0 1.0} {one 1.2}}}]} "a garbled code gave steps"
+    expect {[catch {aruwa_bench::steps {{0 1.0} {1}}}]} "a reading without a value gave steps"
+}
+
+check "a step in LSB over no span fails" {
+    set steps [aruwa_bench::steps {{0 5.0} {1 5.5} {2 5.0}}]
+    expect {[catch {aruwa_bench::in_lsb 0.5 $steps} message]} "a flat span gave an LSB"
+    expect {[string match "*no LSB*" $message]} "failed for another reason: $message"
+}
+
+check "a missing schematic netlist fails" {
+    expect {[catch {aruwa_bench::schematics {aruwa_nocell}} message]} "a missing netlist was taken"
+    expect {[string match "*missing*" $message]} "failed for another reason: $message"
+}
+
 check "printed values: a missing one fails" {
     expect {[catch {aruwa_bench::values {{a = 1}} {a b}} message]} "b was taken as printed"
     expect {[string match "*no value for b*" $message]} "failed for another reason: $message"
