@@ -155,6 +155,60 @@ The trimmed gain holds 9 to 11 dB at the skewed corners, and their largest step 
 At ff, 125 C and 1.08 V with best-case rppd the constant-gm currents are highest and the rppd lowest, which
 puts z, at I2 RL, too close to y for M2.
 
+## Block benches
+
+Each drawn cell has a command bench in its own configuration, which simulates the cell's extraction with
+the other cells that it needs as schematics. These are the figures that the behavioural model will be fitted
+to. Every figure below is from `signoff run` (signoff 1.6c) on `signoff/aruwa_stage.toml`,
+`signoff/aruwa_buffer.toml` and `signoff/aruwa_dac.toml`.
+
+| figure | limit | at tt | worst corner | bench |
+|---|---|---|---|---|
+| S11 of the stage, 3.1 to 8 GHz, code 8 | at most -7 dB | -9.24 dB | -7.64 dB at ff_cold | stage |
+| follower gain at 6 GHz, code 15 less code 0, 27 C and 1.2 V | at least 2 dB | 1.95 dB, open | 1.70 dB at ff_cold, open | follower |
+| least rise of the DAC's current from one code to the next | at least 0 | 264 uA | 251 uA at ss_cold | dac |
+
+The stage bench (`benches/stage.tcl`) runs the whole amplifier with the extracted stage, the coils of
+`spice/aruwa.spice`, the bond wire and the ports of `benches/ports_sparam.spice`. The follower, the DAC at
+the reset code 8 and the bias are schematics, so z carries its real load. A 0 V source in the rfin pin of
+aruwa reads the current that enters the macro past the pad, i(rfin). The transimpedance is |v(z)/i(rfin)|,
+the input resistance is the real part of v(rfin)/i(rfin), and I1 and I2 are the currents of Ls and Le at
+the end of a 5 us transient from zero.
+
+| corner | transimpedance at 3.1, 6 and 8 GHz | input resistance at 6 GHz | I1 | I2 |
+|---|---|---|---|---|
+| tt | 50.17, 50.16, 49.58 dB ohm | 37.5 ohm | 5.11 mA | 0.89 mA |
+| ss_hot | 50.45, 49.53, 48.40 dB ohm | 42.5 ohm | 5.69 mA | 0.83 mA |
+| ss_cold | 50.52, 50.17, 49.22 dB ohm | 36.3 ohm | 4.82 mA | 0.69 mA |
+| ff_cold | 49.76, 50.42, 50.47 dB ohm | 31.8 ohm | 5.96 mA | 1.13 mA |
+
+The follower bench (`benches/follower.tcl`) drives z of the extracted follower from an ideal source and
+loads rfout with the port behind its 1 nF block and the 100 fF of the mixer. The DAC and the bias are
+schematics. The bias's x pin feeds only the vg2 replica, so it is tied to vdd. The gain from z to rfout is
+read at 6 GHz at every code, at 27 C and 1.2 V, so ss_hot and ss_cold give the same figures. The follower
+alone spans less than the amplifier (2.07 dB at ff_cold), because the transimpedance at z also rises with
+code. In the stage bench's circuit at ff, 27 C and 1.2 V it rises by 0.25 dB from code 0 to 15.
+
+| process | gain at code 0 | gain at code 15 | span | least step |
+|---|---|---|---|---|
+| tt | -7.99 dB | -6.05 dB | 1.95 dB | 0.044 dB, code 14 to 15 |
+| ss | -8.44 dB | -6.36 dB | 2.08 dB | 0.049 dB, code 14 to 15 |
+| ff | -7.48 dB | -5.78 dB | 1.70 dB | 0.035 dB, code 14 to 15 |
+
+The DAC bench (`benches/dac.tcl`) holds rfout of the extracted DAC at 0.2 V, the low end of its range,
+with the bias as schematic, and reads the current that it sinks at the end of a 5 us transient from zero at
+every code. The largest step is given in LSB, the mean step from code 0 to 15.
+
+| corner | code 0 | code 8 | code 15 | least step | largest step |
+|---|---|---|---|---|---|
+| tt | 1.98 mA | 4.10 mA | 5.94 mA | 264 uA | 1.000 LSB |
+| ss_hot | 2.18 mA | 4.50 mA | 6.53 mA | 290 uA | 1.000 LSB |
+| ss_cold | 1.89 mA | 3.90 mA | 5.66 mA | 251 uA | 1.000 LSB |
+| ff_cold | 2.45 mA | 5.06 mA | 7.34 mA | 326 uA | 1.000 LSB |
+
+Each bench is one ngspice session on one thread with the corner's seed. In `signoff sim` at one corner, the
+stage and follower benches take about 5 s and the DAC bench about 30 s.
+
 ## Ports of aruwa
 
 | port | direction | DC level | notes |
@@ -255,10 +309,8 @@ The cap_cmim generator draws sides of 2 to 30 um only. Cg1 and Cg2 are therefore
 Magic's IHP output leaves EXTBlock off every rppd, so `tools/add_extblock.py` adds it to the GDS after
 Magic has written it. Without it the kit's extraction finds no resistor.
 
-Each cell's configuration of kind analog holds its area row only. `signoff run` passes drc, lvs, pex and
-the area row, but reports its spec check as an error ("no binding row is measured by a bench"), which
-stands in `signoff/pending` until the block benches of the model arrive, so the three configurations end in
-`SIGNOFF OPEN`. `signoff/aruwa.toml` simulates the extractions through their `layout` keys.
+Each cell's configuration of kind analog holds its area row and the row of its block bench (Block benches
+below). `signoff/aruwa.toml` simulates the extractions through their `layout` keys.
 
 ## Layout rule script
 
@@ -320,7 +372,7 @@ not built yet.
 |---|---|
 | `xschem/` | leaf cells aruwa_stage, aruwa_buffer, aruwa_dac and aruwa_bias, schematic and symbol each |
 | `spice/` | hand SPICE above the leaves (aruwa_core, aruwa) and models of the coils and the bond wire |
-| `benches/` | the benches: trim, sparam, noise and supply run the trim search themselves, headroom and loop are commands too, the others are decks; the port networks are in `ports_sparam.spice` and `ports_noise.spice` |
+| `benches/` | the benches: trim, sparam, noise and supply run the trim search themselves, headroom and loop are commands too, stage, follower and dac are the block benches of the drawn cells, the others are decks; the port networks are in `ports_sparam.spice` and `ports_noise.spice` |
 | `trim/` | the production trim procedure and its ngspice reader |
 | `tests/` | tests of the trim procedure, of the benches' measurements and of the layout rule script, their cases in `tests/cases/` and the planted faults in `tests/faults/` |
 | `layout/` | the Magic scripts of the drawn cells |
