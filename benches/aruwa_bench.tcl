@@ -48,20 +48,7 @@ print gain6_db
     }
     variable band_figures {s21_min_db s11_max_db s21_min_wide_db s21_3g1_db s21_6g_db s21_8g_db droop_db}
 
-    # supply and trim pins of a block bench, driven as in the fixture
-    variable block_pins {
-.param trim3=1 trim2=0 trim1=0 trim0=0
-vtrim3 t3 0 {trim3*vdd}
-vtrim2 t2 0 {trim2*vdd}
-vtrim1 t1 0 {trim1*vdd}
-vtrim0 t0 0 {trim0*vdd}
-rtrim3 t3 trim3 1k
-rtrim2 t2 trim2 1k
-rtrim1 t1 trim1 1k
-rtrim0 t0 trim0 1k
-.param ramp=10n
-vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-}
+    variable all_codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 
     # idle current from a transient, because an operating point can settle a
     # self-biased reference in a wrong state
@@ -145,9 +132,11 @@ proc aruwa_bench::write_deck {name ports {edits {}} {cells {}}} {
     return $path
 }
 
-# deck of header, the drawn cell, schematic cells and a circuit of the
-# bench's own, with no level above the cells
+# deck of header, the drawn cell, schematic cells, supply and trim pins
+# and a circuit of the bench's own, with no level above the cells
 proc aruwa_bench::block_deck {name cells circuit} {
+    variable root
+
     set path [file join [corner DIR] $name.cir]
     set channel [open $path w]
     puts $channel "aruwa $name bench"
@@ -156,6 +145,7 @@ proc aruwa_bench::block_deck {name cells circuit} {
     foreach schematic [schematics $cells] {
         puts $channel ".include $schematic"
     }
+    puts $channel ".include [file join $root benches pins.spice]"
     puts $channel $circuit
     puts $channel ".end"
     close $channel
@@ -178,6 +168,18 @@ proc aruwa_bench::trimmed_session {deck {measure sparam}} {
 # commands that rerun the circuit at the corner's own temperature
 proc aruwa_bench::at_corner {args} {
     return [list reset "option temp=[corner TEMP]" {*}$args]
+}
+
+# one printed value at each code as {code value} pairs, every reading
+# rerun at the corner's own temperature
+proc aruwa_bench::read_codes {session codes name commands} {
+    set readings {}
+    foreach code $codes {
+        aruwa_ngspice::select $session $code
+        set lines [aruwa_ngspice::send $session {*}[at_corner {*}$commands]]
+        lappend readings [list $code [dict get [values $lines $name] $name]]
+    }
+    return $readings
 }
 
 proc aruwa_bench::values {lines names} {
@@ -227,24 +229,6 @@ proc aruwa_bench::instances {netlist_text} {
         }
     }
     return $found
-}
-
-# least rise from one code to the next of gains read in code order
-proc aruwa_bench::least_rise {gains} {
-    if {[llength $gains] < 2} {
-        error "a rise needs two gains, got [llength $gains]"
-    }
-    set least {}
-    foreach low [lrange $gains 0 end-1] high [lrange $gains 1 end] {
-        if {![aruwa_trim::is_number $low] || ![aruwa_trim::is_number $high]} {
-            error "gain '$low' or '$high' is not a number"
-        }
-        set rise [expr {$high - $low}]
-        if {$least eq "" || $rise < $least} {
-            set least $rise
-        }
-    }
-    return $least
 }
 
 # steps between neighbouring codes of {code value} pairs, which may come

@@ -3,10 +3,11 @@ source [file join [file dirname [info script]] aruwa_bench.tcl]
 # the drawn DAC with the bias from its schematic, rfout held at the low
 # end of its range; x of the bias feeds only the vg2 replica, so it is
 # tied to vdd
-set circuit "$aruwa_bench::block_pins
+set circuit {
 xdac rfout iref trim3 trim2 trim1 trim0 vdd 0 aruwa_dac
 xbias vdd vg1 vg2 iref vdd 0 aruwa_bias
-vrfout rfout 0 dc 0.2"
+vrfout rfout 0 dc 0.2
+}
 
 aruwa_bench::run {
     set deck [aruwa_bench::block_deck dac {aruwa_bias} $circuit]
@@ -14,21 +15,19 @@ aruwa_bench::run {
 
     # currents at the end of a settled transient from zero, because an
     # operating point can leave the reference off
-    set currents {}
-    for {set code 0} {$code <= 15} {incr code} {
-        aruwa_ngspice::select $session $code
-        set lines [aruwa_ngspice::send $session {*}[aruwa_bench::at_corner \
-            {save vrfout#branch} \
-            {tran 10n 5u uic} \
-            {meas tran sink avg vrfout#branch from=4u to=5u} \
-            {let dac_ua = -1e6*sink} \
-            {print dac_ua}]]
-        set current [dict get [aruwa_bench::values $lines dac_ua] dac_ua]
-        aruwa_bench::figure current_code${code}_ua $current
-        lappend currents [list $code $current]
-    }
+    set currents [aruwa_bench::read_codes $session $aruwa_bench::all_codes dac_ua {
+        {save vrfout#branch}
+        {tran 10n 5u uic}
+        {meas tran sink avg vrfout#branch from=4u to=5u}
+        {let dac_ua = -1e6*sink}
+        {print dac_ua}
+    }]
     aruwa_ngspice::stop $session
 
+    foreach reading $currents {
+        lassign $reading code current
+        aruwa_bench::figure current_code${code}_ua $current
+    }
     set steps [aruwa_bench::steps $currents]
     aruwa_bench::figure min_step_ua [dict get $steps least]
     puts "least step: code [dict get $steps least_code] to [expr {[dict get $steps least_code] + 1}]"

@@ -3,32 +3,30 @@ source [file join [file dirname [info script]] aruwa_bench.tcl]
 # the drawn follower with the DAC and the bias from their schematics,
 # driven at z and loaded by the port and the mixer; x of the bias feeds
 # only the vg2 replica, so it is tied to vdd
-set circuit "$aruwa_bench::block_pins
+set circuit {
 xbuffer z rfout vdd 0 aruwa_buffer
 xdac rfout iref trim3 trim2 trim1 trim0 vdd 0 aruwa_dac
 xbias vdd vg1 vg2 iref vdd 0 aruwa_bias
 vz z 0 dc 0 ac 1
 cblock rfout port 1n
 rport port 0 50
-cmixer rfout 0 100f"
+cmixer rfout 0 100f
+}
 
 aruwa_bench::run {
     set deck [aruwa_bench::block_deck follower {aruwa_dac aruwa_bias} $circuit]
     set session [aruwa_ngspice::start $deck -seed [aruwa_bench::seed] -measure {echo unused}]
-
-    set gains {}
-    for {set code 0} {$code <= 15} {incr code} {
-        aruwa_ngspice::select $session $code
-        set lines [aruwa_ngspice::send $session {*}[aruwa_bench::at_corner \
-            {ac lin 1 6e9 6e9} \
-            {let follower_gain_db = db(v(rfout)/v(z))} \
-            {print follower_gain_db}]]
-        set gain [dict get [aruwa_bench::values $lines follower_gain_db] follower_gain_db]
-        aruwa_bench::figure gain6_code${code}_db $gain
-        lappend gains [list $code $gain]
-    }
+    set gains [aruwa_bench::read_codes $session $aruwa_bench::all_codes follower_gain_db {
+        {ac lin 1 6e9 6e9}
+        {let follower_gain_db = db(v(rfout)/v(z))}
+        {print follower_gain_db}
+    }]
     aruwa_ngspice::stop $session
 
+    foreach reading $gains {
+        lassign $reading code gain
+        aruwa_bench::figure gain6_code${code}_db $gain
+    }
     set steps [aruwa_bench::steps $gains]
     aruwa_bench::figure span_db [dict get $steps span]
     aruwa_bench::figure min_step_db [dict get $steps least]

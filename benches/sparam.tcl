@@ -29,12 +29,8 @@ aruwa_bench::run {
 
     # the gain must still rise with code up to the trimmed one at the
     # corner's own temperature and supply
-    set gains {}
-    for {set code 0} {$code <= max(1, [dict get $result code])} {incr code} {
-        aruwa_ngspice::select $session $code
-        set reading [aruwa_ngspice::send $session {*}[aruwa_bench::at_corner {*}$aruwa_bench::gain6_here]]
-        lappend gains [dict get [aruwa_bench::values $reading gain6_db] gain6_db]
-    }
+    set codes [lrange $aruwa_bench::all_codes 0 [expr {max(1, [dict get $result code])}]]
+    set gains [aruwa_bench::read_codes $session $codes gain6_db $aruwa_bench::gain6_here]
     aruwa_ngspice::stop $session
 
     set values [aruwa_bench::values $lines $aruwa_bench::band_figures]
@@ -42,5 +38,5 @@ aruwa_bench::run {
     dict for {name value} $values {
         aruwa_bench::figure $name $value
     }
-    aruwa_bench::figure gain_rise_db [aruwa_bench::least_rise $gains]
+    aruwa_bench::figure gain_rise_db [dict get [aruwa_bench::steps $gains] least]
 }

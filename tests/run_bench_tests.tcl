@@ -125,15 +125,23 @@ check "noise with a cut-off file fails" {
     expect {[string match "*expected*" $message]} "failed for another reason: $message"
 }
 
+proc least_step {gains} {
+    set readings {}
+    foreach gain $gains {
+        lappend readings [list [llength $readings] $gain]
+    }
+    return [dict get [aruwa_bench::steps $readings] least]
+}
+
 check "least rise over codes, the fall at either end" {
-    expect {[near [aruwa_bench::least_rise {8.0 8.3 8.5 8.6}] 0.1 1e-9]} "rising curve"
-    expect {[near [aruwa_bench::least_rise {8.0 7.9 8.2 8.4}] -0.1 1e-9]} "fall at the low end"
-    expect {[near [aruwa_bench::least_rise {8.0 8.2 8.4 8.3}] -0.1 1e-9]} "fall at the high end"
+    expect {[near [least_step {8.0 8.3 8.5 8.6}] 0.1 1e-9]} "rising curve"
+    expect {[near [least_step {8.0 7.9 8.2 8.4}] -0.1 1e-9]} "fall at the low end"
+    expect {[near [least_step {8.0 8.2 8.4 8.3}] -0.1 1e-9]} "fall at the high end"
 }
 
 check "least rise of one gain or a garbled one fails" {
-    expect {[catch {aruwa_bench::least_rise {8.0}}]} "one gain gave a rise"
-    expect {[catch {aruwa_bench::least_rise {8.0 x 8.2}}]} "a garbled gain gave a rise"
+    expect {[catch {least_step {8.0}}]} "one gain gave a rise"
+    expect {[catch {least_step {8.0 x 8.2}}]} "a garbled gain gave a rise"
 }
 
 # steps between codes: currents of a DAC whose step from code 2 to 3 is
