@@ -48,6 +48,8 @@ print gain6_db
     }
     variable band_figures {s21_min_db s11_max_db s21_min_wide_db s21_3g1_db s21_6g_db s21_8g_db droop_db}
 
+    variable all_codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+
     # idle current from a transient, because an operating point can settle a
     # self-biased reference in a wrong state
     variable idle_measure {
@@ -72,12 +74,31 @@ proc aruwa_bench::seed {} {
     return 1
 }
 
+# schematic netlists of cells that the configuration leaves out, for a
+# block bench that simulates one drawn cell among the others
+proc aruwa_bench::schematics {cells} {
+    variable root
+    set paths {}
+    foreach cell $cells {
+        set path [file join $root build netlist $cell.spice]
+        if {![file readable $path]} {
+            error "schematic netlist $path is missing"
+        }
+        lappend paths $path
+    }
+    return $paths
+}
+
 # deck of header, cells, levels above them and the bench's own ports;
-# edits maps netlist or a level to regsub pairs applied to a copy of it
-proc aruwa_bench::write_deck {name ports {edits {}}} {
+# edits maps netlist or a level to regsub pairs applied to a copy of it,
+# and cells names schematic netlists to add to the configuration's
+proc aruwa_bench::write_deck {name ports {edits {}} {cells {}}} {
     variable root
 
     set sources [dict create netlist [corner NETLIST]]
+    foreach path [schematics $cells] {
+        dict set sources [file rootname [file tail $path]] $path
+    }
     foreach level {surroundings aruwa_core aruwa} {
         dict set sources $level [file join $root spice $level.spice]
     }
@@ -111,6 +132,26 @@ proc aruwa_bench::write_deck {name ports {edits {}}} {
     return $path
 }
 
+# deck of header, the drawn cell, schematic cells, supply and trim pins
+# and a circuit of the bench's own, with no level above the cells
+proc aruwa_bench::block_deck {name cells circuit} {
+    variable root
+
+    set path [file join [corner DIR] $name.cir]
+    set channel [open $path w]
+    puts $channel "aruwa $name bench"
+    puts $channel ".include [corner HEADER]"
+    puts $channel ".include [corner NETLIST]"
+    foreach schematic [schematics $cells] {
+        puts $channel ".include $schematic"
+    }
+    puts $channel ".include [file join $root benches pins.spice]"
+    puts $channel $circuit
+    puts $channel ".end"
+    close $channel
+    return $path
+}
+
 # search at the corner's process, 27 C and 1.2 V, then leave the session
 # at the chosen code with the corner's own supply for the next reset
 proc aruwa_bench::trimmed_session {deck {measure sparam}} {
@@ -127,6 +168,18 @@ proc aruwa_bench::trimmed_session {deck {measure sparam}} {
 # commands that rerun the circuit at the corner's own temperature
 proc aruwa_bench::at_corner {args} {
     return [list reset "option temp=[corner TEMP]" {*}$args]
+}
+
+# one printed value at each code as {code value} pairs, every reading
+# rerun at the corner's own temperature
+proc aruwa_bench::read_codes {session codes name commands} {
+    set readings {}
+    foreach code $codes {
+        aruwa_ngspice::select $session $code
+        set lines [aruwa_ngspice::send $session {*}[at_corner {*}$commands]]
+        lappend readings [list $code [dict get [values $lines $name] $name]]
+    }
+    return $readings
 }
 
 proc aruwa_bench::values {lines names} {
@@ -178,22 +231,56 @@ proc aruwa_bench::instances {netlist_text} {
     return $found
 }
 
-# least rise from one code to the next of gains read in code order
-proc aruwa_bench::least_rise {gains} {
-    if {[llength $gains] < 2} {
-        error "a rise needs two gains, got [llength $gains]"
+# steps between neighbouring codes of {code value} pairs, which may come
+# in any order but must cover a run of codes once each
+proc aruwa_bench::steps {readings} {
+    if {[llength $readings] < 2} {
+        error "steps need two codes, got [llength $readings]"
     }
+    foreach reading $readings {
+        if {[llength $reading] != 2} {
+            error "reading '$reading' is not a code and a value"
+        }
+        lassign $reading code value
+        if {![string is integer -strict $code]} {
+            error "code '$code' is not a whole number"
+        }
+        if {![aruwa_trim::is_number $value]} {
+            error "value at code $code is not a number: '$value'"
+        }
+    }
+    set sorted [lsort -integer -index 0 $readings]
+    set codes [lmap reading $sorted {lindex $reading 0}]
+    for {set index 1} {$index < [llength $codes]} {incr index} {
+        if {[lindex $codes $index] != [lindex $codes $index-1] + 1} {
+            error "codes $codes are not a run of codes once each"
+        }
+    }
+
     set least {}
-    foreach low [lrange $gains 0 end-1] high [lrange $gains 1 end] {
-        if {![aruwa_trim::is_number $low] || ![aruwa_trim::is_number $high]} {
-            error "gain '$low' or '$high' is not a number"
+    set largest {}
+    foreach low [lrange $sorted 0 end-1] high [lrange $sorted 1 end] {
+        set step [expr {[lindex $high 1] - [lindex $low 1]}]
+        if {$least eq "" || $step < $least} {
+            set least $step
+            set least_code [lindex $low 0]
         }
-        set rise [expr {$high - $low}]
-        if {$least eq "" || $rise < $least} {
-            set least $rise
+        if {$largest eq "" || $step > $largest} {
+            set largest $step
+            set largest_code [lindex $low 0]
         }
     }
-    return $least
+    return [dict create least $least least_code $least_code largest $largest largest_code $largest_code \
+        span [expr {[lindex $sorted end 1] - [lindex $sorted 0 1]}] count [llength $sorted]]
+}
+
+# a step in units of the mean step over the codes of steps
+proc aruwa_bench::in_lsb {step steps} {
+    set span [dict get $steps span]
+    if {$span <= 0} {
+        error "no LSB: the span over the codes is $span"
+    }
+    return [expr {$step * ([dict get $steps count] - 1) / $span}]
 }
 
 proc aruwa_bench::figure {name value} {
