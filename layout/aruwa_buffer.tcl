@@ -1,7 +1,7 @@
 # device sizes (um)
-set m3_w 80
+set m3_w 72
 set m3_l 0.13
-set m3_nf 40
+set m3_nf 36
 set cc_side 25.8
 set rb_w 0.5
 set rb_l 19.2

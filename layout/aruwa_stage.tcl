@@ -8,7 +8,7 @@ set m2_nf 30
 set cin_side 6.3
 set ce_side 2.0
 set rl_w 2
-set rl_l 4.75
+set rl_l 4.4
 set cg_side 25.8
 set cg_columns 2
 set cg_rows 2

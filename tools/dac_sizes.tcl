@@ -1,6 +1,6 @@
 # sizes of aruwa_dac, read by tools/gen_dac.tcl and layout/aruwa_dac.tcl
-# a cell is the unit of the array; the LSB is two cells, so the base is 7.5 LSB
-set base_cells 15
+# a cell is the unit of the array; the LSB is two cells, so the base is 9 LSB
+set base_cells 18
 set bit_cells {2 4 8 16}
 
 # micrometres

@@ -41,8 +41,8 @@ capacitor CSU 1300 0 startup vdd 5.0
 note 1380 -60 "startup follows a fast supply ramp"
 
 # iref for the DAC
-mirror MPI 1800 0 iref 19
-note 1880 -60 "iref 86 uA at tt"
+mirror MPI 1800 0 iref 14
+note 1880 -60 "iref 63 uA at tt"
 
 # vg1 replica
 note 2300 -300 "vg1 replica"

@@ -6,7 +6,7 @@ S {}
 E {}
 T {output source follower} -300 -320 0 0 0.5 0.5 {}
 T {gain near 0.5 into 50 ohm and 100 fF, 2 um
-fingers, wide enough for 1.08 V at ss and 125 C} -60 80 0 0 0.25 0.25 {}
+fingers; a wider device loads z more than its gm is worth} -60 80 0 0 0.25 0.25 {}
 T {1 pF, top plate on z; its bottom plate's
 substrate load at g acts at z, so it is kept small} 240 80 0 0 0.25 0.25 {}
 T {gate at vdd, so rfout sits one vgs
@@ -15,8 +15,8 @@ C {devices/iopin.sym} -300 -240 0 0 {name=p1 lab=z}
 C {devices/iopin.sym} -300 -210 0 0 {name=p2 lab=rfout}
 C {devices/iopin.sym} -300 -150 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -300 -120 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3 l=0.13u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X
-as=15.2p ad=15.8p ps=95.2u pd=99.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3 l=0.13u w=72u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X
+as=13.68p ad=14.22p ps=85.68u pd=89.82u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=g}

@@ -13,8 +13,8 @@ T {with pad and M1, about
 0.19 pF at rfin} 560 80 0 0 0.25 0.25 {}
 T {smallest cmim, M2 and the
 n-well load y already} 860 80 0 0 0.25 0.25 {}
-T {gain load 650 ohm, z near
-0.45 V at 0.7 mA} 1010 80 0 0 0.25 0.25 {}
+T {gain load 600 ohm, z near
+0.53 V at 0.9 mA, M2 keeps 50 mV at ss_hot} 1010 80 0 0 0.25 0.25 {}
 T {gate bypass, keeps the
 CG source impedance positive} 1160 80 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 -240 0 0 {name=p1 lab=rfin}
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 600 30 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=Ce model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l13 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1050 0 0 0 {name=RL w=2e-6 l=4.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1050 0 0 0 {name=RL w=2e-6 l=4.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1050 -30 0 0 {name=l15 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 1050 30 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=Cg1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=4 spiceprefix=X}
