@@ -147,9 +147,9 @@ yet says so, and its row stands in ``signoff/pending``.
    * - 20
      - The output branch and M2 dominated the noise at ss_hot: F - 1 of 3.04 at 8 GHz.
      - serious
-     - The fold is retuned (case 25) and the DAC cells are short and narrow. F - 1 at ss_hot is 1.62 on the
-       schematic (M1 0.50, M2 0.34, RL 0.27, DAC 0.25, M3 and Rb 0.16) and 1.89 on the extracted cells,
-       where the larger tail raises the DAC's share to 0.49.
+     - The fold is retuned (case 25) and the DAC cells are short and narrow. F - 1 at ss_hot is 1.60 on the
+       schematic (M1 0.46, M2 0.25, RL 0.21, DAC 0.32, M3 and Rb 0.20) and 1.88 on the extracted cells,
+       where every die at code 15 raises the DAC's share to 0.48.
      - Row nf_band and the noise bench's shares (figures noise_m1 to noise_other).
    * - 21
      - The trim's centring rules conflicted: with a tail linear in code and a follower whose gain flattens,
@@ -157,15 +157,15 @@ yet says so, and its row stands in ``signoff/pending``.
      - serious
      - On the schematic a base of 8.5 LSB held the largest step under 0.35 dB, and the typical die trimmed
        to code 9 with 0.49 dB of reach up after three attempts (doc/notes/trim-reach.md). On the extracted
-       cells the base is 7.5 LSB and the typical die trims to code 15, so the code, reach and step rows
-       stay open.
+       cells the base is 9 LSB, the steps hold at 0.34 dB and the span at 2.05 dB, but the typical die
+       trims to code 15, so the code and reach rows stay open after three attempts on the extraction.
      - Rows trim_code, trim_reach, trim_steps and trim_span (bench trim).
    * - 22
      - The S21 budget at ss_hot did not close: the pole at z alone drooped 1.6 to 2.0 dB from 6 to 8 GHz.
      - serious
      - Cx removed, Le 9 nH, Lc 17 nH, M1 at 5.2 mA, M3 80 um. The schematic read 7.28 dB at ss_hot with
-       a droop of 1.53 dB from 6 to 8 GHz. The extracted cells read 5.32 dB after three attempts on them,
-       and the row stays open.
+       a droop of 1.53 dB from 6 to 8 GHz. The extracted cells read 5.81 dB after four attempts on them,
+       the last of which found the DAC's output conductance at rfout, and the row stays open.
      - Row s21_band (bench sparam, figure droop_db), doc/notes/ss-hot-rows.md and
        doc/notes/layout-parasitics.md.
    * - 23

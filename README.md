@@ -20,7 +20,7 @@ port - bond wire - rfin - M1 - x - Le 8 nH - y - M2 - z - Cc - g - M3 - rfout - 
 ```
 
 The input current enters the source of M1 and folds through Le into the source of the PMOS M2, which
-develops the output voltage across RL (650 ohm). Lc chokes the fold node x and resonates with the capacitance
+develops the output voltage across RL (600 ohm). Lc chokes the fold node x and resonates with the capacitance
 there in the lower part of the band, and Le with the capacitance at y (Ce, M2 and its n-well) carries the fold
 current towards the upper edge. The source follower M3 drives the 50 ohm port, and the DAC sets its tail
 current, so its gain follows the trim code.
@@ -35,9 +35,11 @@ voltage of M3 below the supply, which leaves the DAC every millivolt that M3 doe
 125 C. A bias near 0.85 V needs M3 near 0.65 V of gate-source voltage, and the width that this takes put
 more capacitance at z than the trim can make up (doc/notes/follower-gate-at-vdd.md).
 
-The DAC's base is 15 cells and its bits 2, 4, 8 and 16 cells, each cell four 2 um fingers at 0.2 um on its
-own instance, so the base is 7.5 LSB. Its reference is a two-finger diode fed with iref through a 10 kohm
-filter.
+The DAC's base is 18 cells and its bits 2, 4, 8 and 16 cells, each cell four 1.5 um fingers at 0.13 um on its
+own instance, so the base is 9 LSB. Its reference is a two-finger diode fed with iref (63 uA at tt) through a
+10 kohm filter. The DAC is the follower's sink at rfout, and its output conductance at code 15 (4.6 mS at tt,
+6.5 mS at ss_hot) loads the 50 ohm port; this, and not the drawn capacitance, is the larger cost at the band
+edge (doc/notes/layout-parasitics.md).
 
 ## Results
 
@@ -48,32 +50,32 @@ ss_hot, ss_cold and ff_cold, and a row marked open stands in `signoff/pending`.
 
 | figure | limit | at tt | worst corner | bench |
 |---|---|---|---|---|
-| S21, 3.1 to 8 GHz, after trim | at least 7 dB | 7.97 dB | 5.32 dB at ss_hot, open | sparam |
-| the same, 10 mismatch samples at ss_hot and ss_cold | at least 7 dB | | 5.26 dB at ss_hot, open | sparam |
-| S11, 3.1 to 8 GHz, after trim | at most -7 dB | -9.21 dB | -7.61 dB at ff_cold | sparam |
-| NF, 3.1 to 8 GHz, after trim | at most 5 dB | 3.16 dB | 4.61 dB at ss_hot | noise |
-| Rollett K, 0.5 to 20 GHz, all 16 codes | above 1 | 103 | 84 at ss_hot | stability |
-| S21 at 6 GHz after trim, 27 C and 1.2 V | 9 to 11 dB | 9.71 dB (code 15) | 9.10 dB at ss (code 15) | trim |
-| the same, 10 mismatch samples at tt | 9 to 11 dB | 9.58 to 9.83 dB | | trim |
-| S21 at 6 GHz at code 8, untrimmed | printed | 9.15 dB | 8.49 dB at ss | trim |
+| S21, 3.1 to 8 GHz, after trim | at least 7 dB | 8.10 dB | 5.81 dB at ss_hot, open | sparam |
+| the same, 10 mismatch samples at ss_hot and ss_cold | at least 7 dB | | 5.63 dB at ss_hot, open | sparam |
+| S11, 3.1 to 8 GHz, after trim | at most -7 dB | -9.17 dB | -7.59 dB at ff_cold | sparam |
+| NF, 3.1 to 8 GHz, after trim | at most 5 dB | 3.20 dB | 4.59 dB at ss_hot | noise |
+| Rollett K, 0.5 to 20 GHz, all 16 codes | above 1 | 108 | 90 at ss_hot | stability |
+| S21 at 6 GHz after trim, 27 C and 1.2 V | 9 to 11 dB | 9.76 dB (code 15) | 9.15 dB at ss (code 15) | trim |
+| the same, 10 mismatch samples at tt | 9 to 11 dB | 9.50 to 9.99 dB | | trim |
+| S21 at 6 GHz at code 8, untrimmed | printed | 9.13 dB | 8.48 dB at ss | trim |
 | IIP3, two tones at 6 GHz | at least -10 dBm | not built | | model, open |
-| supply current, trimmed code | at most 14 mA | 13.34 mA | | supply |
+| supply current, trimmed code | at most 14 mA | 11.64 mA | | supply |
 | model against transistors, 6 GHz | at most 0.5 dB | not built | | model, open |
-| 6 GHz tone gain from power-up, code 8 | 7 to 13 dB | 9.12 dB | 7.22 dB at ss_hot | function |
-| settling after a supply ramp | at most 10 us | 0.63 us | 1.92 us at ss_cold | startup |
-| S21, 3.1 to 10.6 GHz (stretch) | at least 6 dB | -0.70 dB | -3.06 dB at ss_hot | sparam |
-| NF at typical (stretch) | at most 4 dB | 3.16 dB | | noise |
+| 6 GHz tone gain from power-up, code 8 | 7 to 13 dB | 9.10 dB | 7.39 dB at ss_hot | function |
+| settling after a supply ramp | at most 10 us | 0.68 us | 1.28 us at ss_cold | startup |
+| S21, 3.1 to 10.6 GHz (stretch) | at least 6 dB | -0.52 dB | -2.52 dB at ss_hot | sparam |
+| NF at typical (stretch) | at most 4 dB | 3.20 dB | | noise |
 
 The project's own rows, in the same run:
 
 | figure | limit | at tt | worst corner | bench |
 |---|---|---|---|---|
-| trim span, code 0 to 15, at 6 GHz | at least 2 dB | 2.36 dB | 2.07 dB at ff_cold | trim |
-| largest step between codes, at 6 GHz | at most 0.35 dB | 0.37 dB | 0.39 dB at ss, open | trim |
+| trim span, code 0 to 15, at 6 GHz | at least 2 dB | 2.32 dB | 2.05 dB at ff_cold | trim |
+| largest step between codes, at 6 GHz | at most 0.35 dB | 0.33 dB | 0.34 dB at ss | trim |
 | code of the typical die | 5 to 10 | 15, open | | trim |
-| reach both ways less 1 dB and half the largest step | at least 0 dB | -1.19 dB, open | | trim |
-| least rise of the gain with code up to the trimmed code | at least 0 dB | 0.054 dB | -0.020 dB at ss_hot, open | sparam |
-| least margin over saturation, codes 0, 8 and 15 | at least 50 mV | 192 mV | 7.5 mV at ss_hot, open | headroom |
+| reach both ways less 1 dB and half the largest step | at least 0 dB | -1.16 dB, open | | trim |
+| least rise of the gain with code up to the trimmed code | at least 0 dB | 0.066 dB | 0.032 dB at ss_hot | sparam |
+| least margin over saturation, codes 0, 8 and 15 | at least 50 mV | 193 mV | 58 mV at ss_hot, a DAC cell at code 15 | headroom |
 | loop gain of the reference, 1 kHz to 10 GHz | at most -3 dB | -5.9 dB | -5.7 dB at ss_hot | loop |
 
 The same benches on the schematic netlists of all four cells (`signoff sim signoff/aruwa.toml BENCH --corner
@@ -81,40 +83,43 @@ CORNER --schematic`), beside the extracted figures:
 
 | figure | schematic, tt | schematic, worst | extracted, tt | extracted, worst |
 |---|---|---|---|---|
-| S21, 3.1 to 8 GHz | 9.31 dB (code 6) | 7.55 dB at ss_hot (code 9) | 7.97 dB (code 15) | 5.32 dB at ss_hot (code 15) |
-| S11, 3.1 to 8 GHz | -9.29 dB | -7.69 dB at ff_cold | -9.21 dB | -7.61 dB at ff_cold |
-| NF, 3.1 to 8 GHz | 3.14 dB | 4.13 dB at ss_hot | 3.16 dB | 4.61 dB at ss_hot |
+| S21, 3.1 to 8 GHz | 9.41 dB (code 8) | 7.79 dB at ss_hot (code 12) | 8.10 dB (code 15) | 5.81 dB at ss_hot (code 15) |
+| S11, 3.1 to 8 GHz | -9.26 dB | -7.67 dB at ff_cold | -9.17 dB | -7.59 dB at ff_cold |
+| NF, 3.1 to 8 GHz | 3.22 dB | 4.16 dB at ss_hot | 3.20 dB | 4.59 dB at ss_hot |
 
-The drawn cells cost about 1 dB at 6 GHz and 2 dB at 8 GHz, mostly through the capacitance that the drawn
-follower adds at g and z (doc/notes/layout-parasitics.md). The trim takes the loss at 6 GHz by moving every
-die to the top codes, where the follower carries more current, so the trim rows and the headroom at ss_hot
-and code 15 give way.
+On the schematic every binding row but the model's is met. At code 15 the drawn cells cost 0.8 dB at 6 GHz
+and tt, and 2.1 dB at 8 GHz and ss_hot (10.60 and 7.89 dB on the schematic), so every die trims to code 15.
+The capacitance left at g and z belongs mostly to M3, M2 and Cc themselves. With the DAC replaced by an ideal
+6 mA source and 60 fF, the extracted circuit reaches 7.68 dB at ss_hot, so the follower's sink at rfout, with
+0.25 V across it at ss_hot, is what a design would have to improve (doc/notes/layout-parasitics.md). These
+comparisons come from the exploration decks kept outside the project. The trim rows that centre the typical
+die stay open with it (doc/notes/trim-reach.md).
 
 The function bench measures these operating points from the extracted circuit at code 8:
 
 | corner | I1 | I2 |
 |---|---|---|
-| tt | 5.11 mA | 0.89 mA |
-| ss_hot | 5.69 mA | 0.83 mA |
-| ss_cold | 4.82 mA | 0.69 mA |
-| ff_cold | 5.96 mA | 1.13 mA |
+| tt | 5.11 mA | 0.90 mA |
+| ss_hot | 5.69 mA | 0.85 mA |
+| ss_cold | 4.82 mA | 0.71 mA |
+| ff_cold | 5.96 mA | 1.16 mA |
 
 The noise bench prints each device group's share of F - 1 at the frequency where NF is worst, from the
 extracted circuit at the trimmed code:
 
-| group | tt, 8 GHz | ss_hot, 8 GHz |
+| group | tt, 3.1 GHz | ss_hot, 8 GHz |
 |---|---|---|
-| M1 | 0.31 | 0.46 |
-| M2 | 0.14 | 0.26 |
-| RL | 0.13 | 0.20 |
-| DAC | 0.22 | 0.49 |
-| follower M3 and Rb | 0.13 | 0.29 |
-| bias | 0.07 | 0.09 |
-| Le loss | 0.04 | 0.07 |
-| Lc and Ls loss, bond wire, others | 0.03 | 0.04 |
-| F - 1 in all | 1.07 | 1.89 |
+| M1 | 0.40 | 0.46 |
+| M2 | 0.02 | 0.25 |
+| RL | 0.35 | 0.22 |
+| DAC | 0.11 | 0.48 |
+| follower M3 and Rb | 0.09 | 0.28 |
+| bias | 0.06 | 0.09 |
+| Le loss | 0.01 | 0.07 |
+| Lc and Ls loss, bond wire, others | 0.06 | 0.04 |
+| F - 1 in all | 1.09 | 1.88 |
 
-The DAC's share grew with the larger tail that holds the trimmed gain at ss (doc/notes/layout-parasitics.md).
+At ss_hot the DAC, which every die drives at code 15, has the largest share.
 
 ## Band-pass section and the single bond wire
 
@@ -123,13 +128,13 @@ own trim search:
 
 | S21 after trim | 3.1 GHz | 6 GHz | 8 GHz | trim code |
 |---|---|---|---|---|
-| with Le and Ce | 11.90 dB | 10.06 dB | 9.31 dB | 6 |
-| Le shorted, Ce removed | 14.26 dB | 9.55 dB | 6.33 dB | 15 |
+| with Le and Ce | 11.46 dB | 10.03 dB | 9.41 dB | 8 |
+| Le shorted, Ce removed | 13.68 dB | 9.35 dB | 6.25 dB | 15 |
 
-Without the section the choke alone folds the current, and S21 falls by 7.9 dB from 3.1 to 8 GHz. With it
-the fall is 2.6 dB. `make s11-single-wire` replaces the double bond by one 1 nH wire of 0.2 ohm, on the
-extracted cells at tt: S11 is then at most -6.81 dB over the band, which misses -7 dB as the plan expects
-of this case, and S21 at least 7.51 dB.
+Without the section the choke alone folds the current, and S21 falls by 7.4 dB from 3.1 to 8 GHz. With it
+the fall is 2.1 dB. `make s11-single-wire` replaces the double bond by one 1 nH wire of 0.2 ohm, on the
+extracted cells at tt: S11 is then at most -6.79 dB over the band, which misses -7 dB as the plan expects
+of this case, and S21 at least 7.65 dB.
 
 ## Crossings
 
@@ -138,22 +143,23 @@ ranges (corners in `tools/crossings.toml`). Misses stand in `signoff/pending`. F
 
 | crossing | gain at 6 GHz, code 8 | I1, I2 | settling | least margin over saturation |
 |---|---|---|---|---|
-| ss, 1.08 V, -40 C, worst-case passives | 9.10 dB | 4.82, 0.69 mA | 1.92 us | 67 mV, DAC at code 15 |
-| ff, 1.08 V, 125 C, best-case passives | 7.98 dB | 7.43, 1.10 mA | 0.52 us | -96 mV, M2, open |
-| ss, 1.2 V, 27 C, best-case passives | 9.07 dB | 5.31, 0.89 mA | 0.65 us | 135 mV |
-| ff, 1.2 V, 27 C, worst-case passives | 9.23 dB | 4.95, 0.88 mA | 0.69 us | 145 mV |
-| ss, 1.08 V, 125 C, best-case passives | 7.22 dB | 6.71, 0.99 mA | 0.68 us | -49 mV, DAC at code 15, open |
+| ss, 1.08 V, -40 C, worst-case passives | 9.16 dB | 4.82, 0.71 mA | 1.28 us | 89 mV, DAC at code 15 |
+| ff, 1.08 V, 125 C, best-case passives | 8.20 dB | 7.42, 1.14 mA | 0.55 us | -75 mV, M2, open |
+| ss, 1.2 V, 27 C, best-case passives | 9.06 dB | 5.31, 0.91 mA | 0.71 us | 170 mV |
+| ff, 1.2 V, 27 C, worst-case passives | 9.23 dB | 4.95, 0.90 mA | 0.74 us | 145 mV |
+| ss, 1.08 V, 125 C, best-case passives | 7.57 dB | 6.71, 1.01 mA | 0.71 us | -9 mV, MNS, open |
 
 | skewed corner | bench | figures |
 |---|---|---|
-| sf, 27 C, 1.2 V | trim | code 15, 9.70 dB, span 2.27 dB, largest step 0.37 dB |
-| fs, 27 C, 1.2 V | trim | code 15, 9.75 dB, span 2.39 dB, largest step 0.37 dB |
-| sf, -40 C, 1.08 V | headroom | 73 mV |
-| fs, -40 C, 1.08 V | headroom | 139 mV |
+| sf, 27 C, 1.2 V | trim | code 15, 9.78 dB, span 2.26 dB, largest step 0.32 dB |
+| fs, 27 C, 1.2 V | trim | code 15, 9.80 dB, span 2.33 dB, largest step 0.32 dB |
+| sf, -40 C, 1.08 V | headroom | 94 mV |
+| fs, -40 C, 1.08 V | headroom | 156 mV |
 
-The trimmed gain holds 9 to 11 dB at the skewed corners, and their largest step misses 0.35 dB as at ss.
-At ff, 125 C and 1.08 V with best-case rppd the constant-gm currents are highest and the rppd lowest, which
-puts z, at I2 RL, too close to y for M2.
+The trimmed gain holds 9 to 11 dB at the skewed corners, and their steps stay under 0.35 dB. At ff, 125 C
+and 1.08 V with best-case rppd the constant-gm currents are highest and the rppd lowest, which puts z, at
+I2 RL, too close to y for M2. At ss, 125 C and 1.08 V with best-case rppd the vg2 sink MNS leaves
+saturation at every code.
 
 ## Block benches
 
@@ -164,9 +170,9 @@ to. Every figure below is from `signoff run` (signoff 1.6c) on `signoff/aruwa_st
 
 | figure | limit | at tt | worst corner | bench |
 |---|---|---|---|---|
-| S11 of the stage, 3.1 to 8 GHz, code 8 | at most -7 dB | -9.24 dB | -7.64 dB at ff_cold | stage |
-| follower gain at 6 GHz, code 15 less code 0, 27 C and 1.2 V | at least 2 dB | 1.95 dB, open | 1.70 dB at ff_cold, open | follower |
-| least rise of the DAC's current from one code to the next | at least 0 | 264 uA | 251 uA at ss_cold | dac |
+| S11 of the stage, 3.1 to 8 GHz, code 8 | at most -7 dB | -9.20 dB | -7.61 dB at ff_cold | stage |
+| follower gain at 6 GHz, code 15 less code 0, 27 C and 1.2 V | at least 2 dB | 1.95 dB, open | 1.71 dB at ff_cold, open | follower |
+| least rise of the DAC's current from one code to the next | at least 0 | 181 uA | 174 uA at ss_cold | dac |
 
 The stage bench (`benches/stage.tcl`) runs the whole amplifier with the extracted stage, the coils of
 `spice/aruwa.spice`, the bond wire and the ports of `benches/ports_sparam.spice`. The follower, the DAC at
@@ -177,23 +183,23 @@ the end of a 5 us transient from zero.
 
 | corner | transimpedance at 3.1, 6 and 8 GHz | input resistance at 6 GHz | I1 | I2 |
 |---|---|---|---|---|
-| tt | 50.17, 50.16, 49.58 dB ohm | 37.5 ohm | 5.11 mA | 0.89 mA |
-| ss_hot | 50.45, 49.53, 48.40 dB ohm | 42.5 ohm | 5.69 mA | 0.83 mA |
-| ss_cold | 50.52, 50.17, 49.22 dB ohm | 36.3 ohm | 4.82 mA | 0.69 mA |
-| ff_cold | 49.76, 50.42, 50.47 dB ohm | 31.8 ohm | 5.96 mA | 1.13 mA |
+| tt | 50.19, 50.67, 50.19 dB ohm | 37.6 ohm | 5.11 mA | 0.90 mA |
+| ss_hot | 50.58, 50.20, 49.08 dB ohm | 42.9 ohm | 5.69 mA | 0.85 mA |
+| ss_cold | 50.60, 50.73, 49.87 dB ohm | 36.4 ohm | 4.82 mA | 0.71 mA |
+| ff_cold | 49.73, 50.85, 51.04 dB ohm | 31.8 ohm | 5.96 mA | 1.16 mA |
 
 The follower bench (`benches/follower.tcl`) drives z of the extracted follower from an ideal source and
 loads rfout with the port behind its 1 nF block and the 100 fF of the mixer. The DAC and the bias are
 schematics. The bias's x pin feeds only the vg2 replica, so it is tied to vdd. The gain from z to rfout is
 read at 6 GHz at every code, at 27 C and 1.2 V, so ss_hot and ss_cold give the same figures. The follower
-alone spans less than the amplifier (2.07 dB at ff_cold), because the transimpedance at z also rises with
-code. In the stage bench's circuit at ff, 27 C and 1.2 V it rises by 0.25 dB from code 0 to 15.
+alone spans less than the amplifier (2.05 dB at ff_cold), because the transimpedance at z also rises with
+code. In the stage bench's circuit at ff, 27 C and 1.2 V it rises by 0.25 dB from code 0 to 15 (doc/notes/follower-span.md).
 
 | process | gain at code 0 | gain at code 15 | span | least step |
 |---|---|---|---|---|
-| tt | -7.99 dB | -6.05 dB | 1.95 dB | 0.044 dB, code 14 to 15 |
-| ss | -8.44 dB | -6.36 dB | 2.08 dB | 0.049 dB, code 14 to 15 |
-| ff | -7.48 dB | -5.78 dB | 1.70 dB | 0.035 dB, code 14 to 15 |
+| tt | -8.47 dB | -6.52 dB | 1.95 dB | 0.055 dB, code 14 to 15 |
+| ss | -8.94 dB | -6.87 dB | 2.08 dB | 0.060 dB, code 14 to 15 |
+| ff | -7.89 dB | -6.18 dB | 1.71 dB | 0.046 dB, code 14 to 15 |
 
 The DAC bench (`benches/dac.tcl`) holds rfout of the extracted DAC at 0.2 V, the low end of its range,
 with the bias as schematic, and reads the current that it sinks at the end of a 5 us transient from zero at
@@ -201,10 +207,10 @@ every code. The largest step is given in LSB, the mean step from code 0 to 15.
 
 | corner | code 0 | code 8 | code 15 | least step | largest step |
 |---|---|---|---|---|---|
-| tt | 1.98 mA | 4.10 mA | 5.94 mA | 264 uA | 1.000 LSB |
-| ss_hot | 2.18 mA | 4.50 mA | 6.53 mA | 290 uA | 1.000 LSB |
-| ss_cold | 1.89 mA | 3.90 mA | 5.66 mA | 251 uA | 1.000 LSB |
-| ff_cold | 2.45 mA | 5.06 mA | 7.34 mA | 326 uA | 1.000 LSB |
+| tt | 1.63 mA | 3.07 mA | 4.34 mA | 181 uA | 1.000 LSB |
+| ss_hot | 1.81 mA | 3.42 mA | 4.83 mA | 201 uA | 1.000 LSB |
+| ss_cold | 1.57 mA | 2.97 mA | 4.19 mA | 174 uA | 1.000 LSB |
+| ff_cold | 2.04 mA | 3.85 mA | 5.44 mA | 227 uA | 1.000 LSB |
 
 Each bench is one ngspice session on one thread with the corner's seed. In `signoff sim` at one corner, the
 stage and follower benches take about 5 s and the DAC bench about 30 s.
@@ -244,22 +250,24 @@ strap, and z leaves it on a 0.3 um Metal2 line to the top edge. The upper side o
 has no contacts and no metal. Ce lies left of M2 over the gap between the gate banks.
 
 In aruwa_buffer Cc is one 25.8 um unit with its top plate on z. A Metal1 shield on rfout lies under its bottom
-plate and 1.4 um past it, so that the plate's capacitance goes to the follower's output, which follows g,
-rather than to the substrate. The shield is 29.8 um wide, under the 30 um at which Metal1 needs slits. M3
-has its source bus (rfout) below the device and its drain bus (vdd) above, so that only source columns face
-the gate bar. Rb lies across the cell between the shield and M3, and its vdd end reaches the drain bus on
-Metal3 outside the tie ring. The end columns of M3 are drains, which puts the larger junction on vdd.
+plate and 0.3 um past it, so that the plate's capacitance goes to the follower's output, which follows g,
+rather than to the substrate. M3 has its source bus (rfout) below the device and its drain bus (vdd) above,
+so that only source columns face the gate bar, and rfout taps straight down to the shield. The gate bar rises
+to Metal5 at its left end and drops onto Cc's bottom plate. Rb stands upright beside the tie ring without a
+guard ring of its own, its upper pad in the drain bus and its g pad joined to the plate's edge on Metal5. The
+end columns of M3 are drains, which puts the larger junction on vdd. Of the 21.7 fF that g and z see in the
+weighting of doc/notes/layout-parasitics.md, about 7 fF are M3's poly heads, finger ends and the generator's
+gate bar and about 6 fF Cc's bottom plate, which no drawing of the wiring removes.
 
 aruwa_dac takes its sizes and counts from `tools/dac_sizes.tcl`, which `tools/gen_dac.tcl` also reads for
-the schematic. Its 45 cells stand in a 3 by 17 array, point-symmetric about the centre slot, so that the
-base and every bit share one centroid. The centre slot holds a base cell. A shorted four-finger dummy
-closes each end of every row, and the spare slots hold shorted cells. Every row has a
+the schematic. Its 48 cells stand in a 3 by 16 array, point-symmetric about its centre, so that the
+base and every bit share one centroid. A shorted four-finger dummy closes each end of every row. Every row has a
 tie strip joined to the substrate ring, and its contacts stop 0.27 um short of the ring's. Magic's GDS
 output cuts a contact area that holds a 1.52 um square at 0.2 um spacing and the rest at 0.18 um, each on
 a grid of its own, so where the 1 um strip of the switch row ran into the ring the two grids put cuts 0.13
 um apart. The reference finger stands between two dummies in the switch row above the array. Contacts
 cover 30% of each cell finger (two per column), which keeps the Metal1 of the drains beside the source
-columns to 0.56 um. With cells of 0.13 um, drawn while that length was tried, a 40% cover raised rfout's
+columns to 0.56 um. With cells of 2 um fingers at 0.13 um, drawn while that length was first tried, a 40% cover raised rfout's
 wiring capacitance from 40.2 to 45.3 fF. rfout rises through stacked vias to a Metal4 strap over the middle of
 each row, which ends at the outermost drains, and a 4 um Metal5 bus down the middle column joins the
 straps and leaves at the bottom edge. Each strap carries its row's share of 9 mA at 2.25 mA per um, the
@@ -274,9 +282,9 @@ all at the bottom edge, and vss is on Metal1 at the left edge.
 
 | cell | devices | size | area | budget | Magic DRC | rule script | KLayout DRC | LVS | wiring |
 |---|---|---|---|---|---|---|---|---|---|
-| aruwa_stage | M1 w=100u ng=50, M2 w=60u ng=30, RL w=2u l=4.75u | 111.2 x 71.9 um | 8000 um2 | 8500 um2 | 0 errors | 0 violations | 0 errors | match | 97.7 fF |
-| aruwa_buffer | M3 w=80u ng=40, Cc 25.8 um, Rb w=0.5u l=19.2u | 30.8 x 47.1 um | 1449 um2 | 1550 um2 | 0 errors | 0 violations | 0 errors | match | 99.1 fF |
-| aruwa_dac | 45 cells w=8u ng=4 l=0.2u, 23 cap_cmim 20 um, rfilter w=0.5u l=19u | 87.7 x 165.4 um | 14508 um2 | 15500 um2 | 0 errors | 0 violations | 0 errors | match | 617.4 fF |
+| aruwa_stage | M1 w=100u ng=50, M2 w=60u ng=30, RL w=2u l=4.4u | 111.2 x 71.9 um | 8000 um2 | 8500 um2 | 0 errors | 0 violations | 0 errors | match | 97.6 fF |
+| aruwa_buffer | M3 w=72u ng=36, Cc 25.8 um, Rb w=0.5u l=19.2u | 28.7 x 42.1 um | 1209 um2 | 1550 um2 | 0 errors | 0 violations | 0 errors | match | 87.2 fF |
+| aruwa_dac | 48 cells w=6u ng=4 l=0.13u, 23 cap_cmim 20 um, rfilter w=0.5u l=19u | 87.7 x 163.9 um | 14377 um2 | 15500 um2 | 0 errors | 0 violations | 0 errors | match | 622.6 fF |
 
 The figures are from `make layout-drc`, `make rules` and `signoff run` (signoff 1.6c) on
 `signoff/aruwa_stage.toml`, `signoff/aruwa_buffer.toml` and `signoff/aruwa_dac.toml`, where wiring is the pex figure
@@ -293,20 +301,20 @@ The wiring capacitance between the RF nets is the sum of the `Cw` lines for each
 | y to z | 3.5 fF |
 | y to vss, to vg2 | 3.9 fF, 4.4 fF |
 | z to vss, to vg2 | 1.8 fF, 0.6 fF |
-| g to rfout | 10.9 fF |
-| g to vss, to vdd | 8.0 fF, 1.8 fF |
-| z to vss in aruwa_buffer | 3.3 fF |
-| rfout to vss, to vdd | 41.3 fF, 20.0 fF |
+| g to rfout | 10.5 fF |
+| g to vss, to vdd | 7.4 fF, 1.7 fF |
+| z to vss in aruwa_buffer | 3.4 fF |
+| rfout to vss, to vdd | 36.0 fF, 17.1 fF |
 
-With the shield, g keeps 8.0 fF to vss, from M3's gate bar and gate poly, the gate wire, Rb's end and the
+With the shield, g keeps 7.4 fF to vss, from M3's gate bar and gate poly, the gate wire, Rb's end and the
 edge of Cc's bottom plate beyond the shield. Magic also reports the body of each rppd as a floating net with
-1.6 fF (RL) and 3.1 fF (Rb) to vss. The extraction holds capacitance only, so neither the partial contact
+1.5 fF (RL) and 2.6 fF (Rb) to vss. The extraction holds capacitance only, so neither the partial contact
 coverage nor the one-sided gate bar adds resistance in simulation.
 
 The aruwa_dac row comes from `make layout-drc`, `make rules` and `signoff run signoff/aruwa_dac.toml`
 (signoff 1.6c). Summed over the capacitors of that run's pex netlist
-(`build/signoff/aruwa_dac/netlists/aruwa_dac.spice`), rfout carries 36.2 fF of wiring capacitance, iref
-17.2 fF and vbn 158.8 fF.
+(`build/signoff/aruwa_dac/netlists/aruwa_dac.spice`), rfout carries 37.0 fF of wiring capacitance, iref
+16.7 fF and vbn 163.3 fF.
 
 The cap_cmim generator draws sides of 2 to 30 um only. Cg1 and Cg2 are therefore each an array of four
 25.8 um units, written as m=4 in the schematic, and Ce is the smallest unit, 2 um square (6.32 fF).

@@ -8,8 +8,9 @@ first circuit end with what the repaired design does instead.
 | [coil-model.md](coil-model.md) | the coil model, M1's bias |
 | [follower-gate-at-vdd.md](follower-gate-at-vdd.md) | headroom, aruwa_buffer, the follower's gate bias |
 | [ss-hot-rows.md](ss-hot-rows.md) | s21_band, nf_band, on the schematic |
-| [layout-parasitics.md](layout-parasitics.md) | s21_band on the extracted cells, aruwa_stage, aruwa_buffer |
-| [trim-reach.md](trim-reach.md) | trim_reach, trim_steps, aruwa_dac |
+| [layout-parasitics.md](layout-parasitics.md) | s21_band on the extracted cells, aruwa_stage, aruwa_buffer, the DAC as the follower's sink |
+| [trim-reach.md](trim-reach.md) | trim_code, trim_reach, trim_steps, aruwa_dac |
+| [follower-span.md](follower-span.md) | follower_span, the follower's block bench |
 | [gain-short-of-target.md](gain-short-of-target.md) | s21_band, first circuit |
 | [noise-at-ss-hot.md](noise-at-ss-hot.md) | nf_band, first circuit |
 | [ce-at-y-flattened-the-top.md](ce-at-y-flattened-the-top.md) | Ce, the fold |

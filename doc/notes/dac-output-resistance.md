@@ -8,4 +8,6 @@ recovered about 0.5 dB. Their vdsat rises to about 0.24 V at ss_hot.
 
 The figures come from block runs of the cell alone, with ideal stand-ins for its neighbours, made while it was designed and not kept in the project.
 
-The repaired DAC has cells of four 2 um fingers at 0.2 um, whose output resistance and drain capacitance are judged in the whole circuit. Wider cells (4 um fingers) lowered S21 at 6 GHz by 0.6 dB at tt through their drain capacitance at rfout, so the cells stay at 2 um.
+The drawn DAC has cells of four 1.5 um fingers at 0.13 um. At code 15 its output conductance is still 4.6 mS
+at tt and 6.5 mS at ss_hot, and against an ideal source it costs 1.8 dB of S21 at 8 GHz and ss_hot. Longer or
+wider cells did worse in the whole circuit, through headroom or drain capacitance (layout-parasitics.md).

@@ -11,5 +11,5 @@ the first two, `signoff run signoff/aruwa.toml` for the third):
 | 3 | M1 100 um at 5.2 mA, M3 70 to 80 um, DAC cells at 0.2 um, Lc 17 nH, Le 9 nH | 7.28 dB | 4.17 dB |
 
 In the third the droop from 6 to 8 GHz at ss_hot is 1.53 dB, and F - 1 at 5.7 GHz is 1.62, of which M1 gives
-0.50, M2 0.34, RL 0.27, the DAC 0.25 and M3 with Rb 0.16. Both rows are met on the schematic. On the extracted cells nf_band holds (4.61 dB at ss_hot) and s21_band
+0.50, M2 0.34, RL 0.27, the DAC 0.25 and M3 with Rb 0.16. Both rows are met on the schematic. On the extracted cells of the design nf_band holds (4.59 dB at ss_hot) and s21_band
 does not (layout-parasitics.md).

@@ -24,5 +24,17 @@ codes as at the bottom, which a follower whose tail is set by a code-linear DAC 
 stays in signoff/pending with its best figure.
 
 On the extracted cells the drawn stage and buffer cost about 1 dB at 6 GHz, so the typical die trims to
-code 15 and no reach is left above it (layout-parasitics.md). The base is now 7.5 LSB, because with 8.5 LSB
-and the larger tail the span at ff_cold fell to 1.79 dB, and the largest step is 0.39 dB at ss.
+code 15 and no reach is left above it (layout-parasitics.md). Attempts on the extracted cells, the first two
+by `signoff run signoff/aruwa.toml`, the third from the exploration decks on the same extracted netlists:
+
+| attempt | change | tt code | reach up, down | largest step | margin | other rows |
+|---|---|---|---|---|---|---|
+| 1 | base 7.5 LSB, the tail up a third (third layout attempt) | 15 | 0, 2.36 dB | 0.39 dB at ss | -1.19 dB | trim_steps, gain_rise and headroom missed |
+| 2 | base 9 LSB, iref 63 uA, DAC cells at 0.13 um, M3 72 um (fourth layout attempt) | 15 | 0, 2.32 dB | 0.34 dB at ss | -1.16 dB | met |
+| 3 | as 2 with Lc 24 nH and iref 77 uA | 9 | 0.42, 1.61 dB | 0.30 dB | -0.73 dB | headroom missed (19 mV at ss_hot), s21_band 5.51 dB |
+
+The third attempt moves gain from 8 to 6 GHz and raises the tail, which centres the tt die but takes the
+headroom and the band edge that the second keeps. Even with the DAC replaced by an ideal 6.9 mA source, the third
+layout attempt's stage with the redrawn follower gave 10.9 dB at 6 GHz, tt and code 15, short of the 11.2 dB that a die trimmed to
+10 dB at code 10 or below needs for its reach. trim_code and trim_reach stay in signoff/pending with the
+second attempt's figures, which is the design.

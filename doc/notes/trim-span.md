@@ -7,4 +7,5 @@ sampled the tone then, gave 6.97 dB at code 8 at ss_hot, below the row's 7 dB. W
 2.20 to 2.67 dB and the function row holds at ss_hot (7.22 dB in the last run), so the base is 6 units. The figures come from `signoff run
 signoff/aruwa.toml --only spec`.
 
-The repaired DAC's base is 8.5 LSB (17 cells of half an LSB), which holds the largest step under 0.35 dB. Its span is 2.03 to 2.44 dB at the process corners (trim-reach.md).
+The drawn DAC's base is 9 LSB (18 cells of half an LSB) with iref at 63 uA, which holds the largest step at
+0.34 dB and the span at 2.05 to 2.46 dB over the process corners in `signoff run signoff/aruwa.toml` (trim-reach.md).
