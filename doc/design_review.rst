@@ -6,8 +6,13 @@ requirements and the plan alone. They worked concrete cases by hand and reported
 show. A second reading of the revised plan added two cases on the trim range and the noise of the output
 branch. The first circuit was then read and simulated against the plan, which gave cases 15 to 29, and the
 repair that followed, which moved beyond the plan, was read by a reviewer who had no part in it (cases 30
-on). Every finding is listed below with the run or figure that now covers it. A case whose part is not built
-yet says so, and its row stands in ``signoff/pending``.
+on). A proposal to move M3 into an isolated p-well on rfout, with the well's junction modelled in aruwa_core
+and a larger DAC reference, was then read against the specification and the plan before it was drawn
+(cases 38 on). Its own figures are exploration runs on extracted netlists edited by hand. The junction
+figures in those cases come from ngspice 45 decks of the kit's isolbox model alone (``xiso rfout rfout 0
+isolbox w=26u l=10u``, gmin of 1e-20, one thread), kept outside the project and called the isolbox decks
+below, and no bench of the project was run for them. Every finding is listed below with the run or figure
+that now covers it. A case whose part is not built yet says so, and its row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +272,170 @@ yet says so, and its row stands in ``signoff/pending``.
      - signoff/pending is rewritten from the runs, and the headroom and loop benches are in
        signoff/aruwa.toml with their rows.
      - Rows headroom and reference_loop.
+   * - 38
+     - The isolated well still misses s21_band and trim_reach. At ss_hot and 8 GHz the exploration read 6.47 dB
+       at code 15, but the row is judged at the code that the search picks at ss, 27 C and 1.2 V, where code 15
+       now reads 10.06 dB, so the ss die can trim lower and read less. The tt die trims to code 7 with 0.74 dB
+       of reach up, short of the 1 dB that trim_reach needs before half a step is added.
+     - serious
+     - The proposal closes trim_code alone. Its figures must come from the sparam and trim benches with their
+       own searches on the drawn well, and it counts as a further recorded attempt on s21_band and trim_reach,
+       which stay in signoff/pending until a run meets them.
+     - Rows s21_band, s21_band_mismatch, trim_code and trim_reach (benches sparam and trim). Not covered yet.
+   * - 39
+     - No noise figure was given for the change. nf_band at ss_hot has 0.41 dB left (4.59 dB), the DAC already
+       has the largest share of F - 1 there (0.48 of 1.88), and a reference 14% larger raises the DAC's gm and
+       its noise current at every code.
+     - serious
+     - Run the noise bench at every corner with the change and compare the DAC's share at ss_hot with 0.48. If
+       the row loses its margin, the reference stays at 63 uA and the well is taken alone.
+     - Row nf_band and the noise bench's shares (figure noise_dac). Not covered yet.
+   * - 40
+     - With the reference at 72 uA (MPI of 16 fingers) the DAC keeps 55 mV over saturation at ss_hot and code 15
+       against the headroom row's 50 mV, with no mismatch. The crossing ss_hot_bcs was already 9 mV into triode
+       at MNS and had put the DAC at -10 mV (case 34). The largest step of 0.335 dB at ss and the span of 2.02
+       dB at ff lie within 0.015 and 0.02 dB of their rows.
+     - serious
+     - Before the reference is raised, run the headroom bench with mismatch samples at ss_hot and rerun the
+       crossings ss_hot_bcs and ff_hot_low. gain_rise at ss_hot shows whether the gain still rises up to the
+       trimmed code once the DAC sits nearer triode (case 19).
+     - Rows headroom, gain_rise, trim_steps and trim_span (benches headroom, sparam and trim), and ``make
+       crossings``. Not covered yet.
+   * - 41
+     - The dummies of M3 have gate, source and drain tied to the substrate ring on vss
+       (layout/aruwa_buffer.tcl). In a p-well on rfout their N+ is forward biased by rfout, a diode into vss and
+       the emitter of an NPN whose collectors are the deep n-well below and M3's drain on vdd beside it. A deck
+       of the same kind with the kit's dantenna model standing in for their 2.4 um2 of diffusion reads 29 nA at
+       0.45 V and 125 C, and 31 nA at 0.65 V and 27 C. The exploration moved M3's bulk alone.
+     - serious
+     - Tie the dummies to rfout, replace the p+ ring on vss around M3 by a p-well tap ring on rfout, and draw
+       the substrate ring outside the n-well ring. The kit's Magic rules leave the area under the deep n-well
+       out of the substrate, so the p-well inside the box must be drawn such that M3 and the dummies extract
+       with their own bulk net, and the schematic gives M3's bulk as rfout so that LVS shows it.
+     - The lvs check of signoff/aruwa_buffer.toml against a schematic with M3's bulk on rfout. Not covered yet.
+   * - 42
+     - Magic's IHP extraction rules give no capacitance from a well to the substrate (left as TBD in the kit's
+       deck), and the README lists y with 3.9 fF to vss, so the n-well of M2 on y appears in no extracted run
+       since case 27 dropped its 22 fF estimate. A deck of the same kind with the kit's nBuLay-to-substrate
+       junction (ddnwpsub) as a proxy for that well of 21.2 by 7.9 um, under which the kit generates nBuLay
+       because it is wider than 3 um, reads 32 fF near 1.0 V and 27 C at y, where Ce is 6.3 fF and Le sets the
+       fold's upper peak. Modelling the junction on rfout and not this one leaves the two wells inconsistent.
+       This was read from the kit's rules and the README, and no extracted netlist was opened.
+     - serious
+     - Model every well junction that Magic drops in the same way, y first, and retune the fold and rerun the
+       ss_hot rows with it before the follower change is judged.
+     - Rows s21_band, s11_band and nf_band at every corner. Not covered yet.
+   * - 43
+     - The deep n-well brings kit rules that neither the buffer's script nor the project's checks cover yet.
+       NBL.a to NBL.f set a width of 1.0 um, 1.5 um of space on the same net, 3.2 um of p-well to nBuLay and 2.2
+       um to an n-well on other nets, and 1.0 and 0.5 um to unrelated N+ and P+. nmosi.b to nmosi.d set a 1.24
+       um enclosure of the isolated p-well's active, 0.39 um from the n-well to that active and an unbroken ring
+       of 0.62 um. Magic checks nmosi.b to nmosi.d in its full style alone and has NBL.c commented out, while
+       tools/magic_drc.tcl runs the default style, drc(fast). The kit generates nBuLay under any n-well wider
+       than 3 um, so the wells of M2 and of the DAC's switches count at the top level.
+     - moderate
+     - Draw the box to these spacings from variables in layout/aruwa_buffer.tcl, with nBuLay at least 2.2 um
+       inside the cell's edge so that a neighbour whose n-well reaches its own edge still passes. Run Magic's
+       DRC in its full style on aruwa_buffer, and rerun the area row (1209 of 1550 um2).
+     - ``make layout-drc`` and the drc check and area row of signoff/aruwa_buffer.toml. Not covered yet.
+   * - 44
+     - The kit's isolbox model is marked as an initial model without statistics, for reverse bias only and
+       without bipolar action, from -40 to 125 C. The ss and ff corners and the mismatch runs therefore see the
+       typical junction. With both terminals on rfout only its nBuLay-to-substrate part acts. The isolbox decks
+       read 50.6, 46.9 and 44.2 fF at 0.25, 0.45 and 0.65 V and 27 C, 47.9 to 40.1 fF at 125 C and 45.6 to 40.8
+       fF at -40 C, about two thirds of it from the box's edge. The model's xd, left at 0 in the proposal,
+       scales that edge term, and xd of 1 and 2 um reads 32.6 and 27.4 fF at 0.25 V and 27 C. The decks confirm
+       the reason for tying the deep n-well to rfout, because on vdd it leaves 168 fF on rfout at 8 GHz, 125 C,
+       0.25 V and a supply of 1.08 V.
+     - moderate
+     - Keep xd at 0, the largest capacitance, unless the drawing has the feature that xd describes (the model
+       ties its range to the width of the PWell block), and say so beside the instance. Since no corner moves
+       the junction, one sparam run at ss_hot with a larger box shows what a spread of it costs.
+     - The isolbox decks of this review. The sensitivity run is not covered yet.
+   * - 45
+     - The instance in aruwa_core is typed by hand as w=26u l=10u while layout/aruwa_buffer.tcl draws the box,
+       so a later change to M3 moves the junction with nothing to flag it. The follower block bench simulates
+       aruwa_buffer without aruwa_core, so it and the model fitted to it lose 40 to 51 fF at rfout that the
+       amplifier's rows carry.
+     - moderate
+     - The layout script writes the box's w and l to a SPICE include that aruwa_core and the follower bench both
+       read. The instance stays out of the aruwa_buffer schematic, because Magic's IHP extraction has no isolbox
+       device and netgen would find it unmatched. The README states that it models a junction and is no designed
+       device, since M3 itself stays an sg13_lv_nmos (the kit extracts an NMOS in an isolated p-well as one).
+     - Row follower_span of signoff/aruwa_buffer.toml, and the model's rows once built. Not covered yet.
+   * - 46
+     - The exploration tied M3's bulk straight to rfout, but the isolated p-well reaches its taps through about
+       3 kohm per square (the figure that the kit's Magic rules give for nmosi), and the project extracts
+       capacitance alone. M3's drain junction drives current through that resistance at 8 GHz, so part of the
+       body effect returns at the band edge, and the resistance's thermal noise reaches rfout through gmb. With
+       taps along both long sides of M3's 19 um row it is near 100 ohm by hand.
+     - moderate
+     - Put p-well taps along both long sides of the row, and run the sparam and noise benches once at ss_hot
+       with M3's bulk reaching rfout through the resistance taken from the drawing.
+     - Not covered yet.
+   * - 47
+     - With the p-well and the deep n-well both on rfout, the vertical PNP (p-well, deep n-well, substrate) has
+       emitter and base shorted, and the path from the p-well through the deep n-well and the substrate to an N+
+       region on vss fires only if the taps let the p-well rise about 0.6 V over the n-well ring, which the
+       ring's small current does not allow. The risk is a negative rfout, which forward biases the deep n-well
+       into the substrate and makes it the emitter of a lateral NPN into nearby n-wells (M2's on y, the DAC's on
+       vdd). The isolbox decks read 0.25 nA at -0.3 V and 27 C, and 0.59 uA at -0.3 V and 3.1 uA at -0.4 V at
+       125 C. The kit's model has no bipolar action to show the rest.
+     - moderate
+     - Keep the substrate ring on vss between the box and the other cells, keep NBL.d, and keep LU.b in the
+       isolated p-well with its own taps on rfout. The datasheet states that rfout must never be driven below
+       vss.
+     - Not covered yet. No bench drives rfout below vss.
+   * - 48
+     - rfout gains two junctions that it did not have. The p-well to M3's drain conducts when rfout rises a
+       diode drop above vdd, and the deep n-well to the substrate conducts when rfout falls below vss. Neither
+       is a qualified ESD device, and the isolbox model holds for reverse bias only. rfout is an internal node
+       into the mixer, but a test pad on it would take a zap through these junctions and M3.
+     - moderate
+     - The datasheet states that rfout has no ESD protection of its own, and that a pad on rfout needs the kit's
+       ESD diodes outside the macro.
+     - Not covered yet.
+   * - 49
+     - The change moves beyond the plan with no note. The plan surrounds M3 with substrate ties, its aruwa_core
+       holds only the leaf cells and wire loads, and its ports table gives rfout as 0.2 to 0.35 V. The README
+       gives rfout as 0.25 to 0.65 V with M3's body on vss and iref as 63 uA. The proposal still quotes that
+       range, although rfout rises once the body effect goes. The ports, supply and temperature range are
+       unchanged.
+     - moderate
+     - A note in doc/notes records the isolated well, the tie of both wells to rfout, the junction's model and
+       the reference, as doc/notes/follower-gate-at-vdd.md does for the gate bias. The README's ports, design
+       and layout sections take the new rfout range from runs at every corner and the crossings.
+     - The README. No bench prints the rfout level yet.
+   * - 50
+     - rfout gains 40 to 51 fF, and a source follower with a capacitive load shows a negative input resistance
+       at high frequency. K was 90 at its worst on the extracted cells, so the margin is large.
+     - minor
+     - Rerun the stability bench at every corner and all 16 codes with the instance in aruwa_core.
+     - Row stability_k (bench stability).
+   * - 51
+     - The isolated well starts from zero with the supply and follows rfout, so it adds no state to start-up.
+       The macro has no power-down pin, and when the supply collapses the well follows rfout down. A load-side
+       block whose bias collapses first can push rfout below vss, as it could push M3's source before, now into
+       a larger junction (case 47).
+     - minor
+     - None beyond case 47. The startup bench carries the junction once the instance is in aruwa_core.
+     - Row startup and the fault startup_disconnected (bench startup).
+   * - 52
+     - The deep n-well leaks from rfout into the substrate at 125 C, beside the DAC.
+     - minor
+     - None needed. The isolbox decks read 0.42 nA at 125 C from 0.25 to 1.32 V, 3.4 fA at 27 C and nothing
+       measurable at -40 C. gmin is set to 1e-20 in them, because the default of 1e-12 S across each of the
+       model's four diodes reads about 1 pA by itself. The leakage is 2e-7 of the DAC's 1.81 mA at code 0 at
+       ss_hot, it moves rfout by about 20 nV, and its shot noise is about 1e-14 A per root hertz, so a
+       leakage a hundred times the model's would change nothing.
+     - The isolbox decks of this review.
+   * - 53
+     - With the bulk on vss, substrate noise reached rfout mainly through M3's body (gmb, flat with frequency).
+       The isolated well removes that path, and the deep n-well couples the local substrate to rfout through 40
+       to 51 fF instead, about 550 ohm at 6 GHz against 17 to 25 ohm at rfout (the port and 1/gm of M3). By a
+       hand estimate (gmb a fifth of gm, gm of M3 20 to 40 mS) the coupling falls from about -18 to -20 dB to
+       about -27 to -30 dB at 6 GHz, but it rises with frequency, and no bench models the substrate.
+     - minor
+     - None in the design. The substrate ring beside the box is tied to vss on a wide path, and the datasheet
+       gives the coupling as an estimate.
+     - Not covered yet.
