@@ -7,6 +7,8 @@ E {}
 T {output source follower} -300 -320 0 0 0.5 0.5 {}
 T {gain near 0.5 into 50 ohm and 100 fF, 2 um
 fingers; a wider device loads z more than its gm is worth} -60 80 0 0 0.25 0.25 {}
+T {bulk tied to rfout in an isolated p-well,
+which removes the body effect} -60 120 0 0 0.25 0.25 {}
 T {1 pF, top plate on z; its bottom plate's
 substrate load at g acts at z, so it is kept small} 240 80 0 0 0.25 0.25 {}
 T {gate at vdd, so rfout sits one vgs
@@ -21,7 +23,7 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=rfout}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=rfout}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=Cc model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l5 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l6 sig_type=std_logic lab=g}
