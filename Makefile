@@ -51,6 +51,7 @@ test:
 	tclsh tests/run_trim_tests.tcl
 	tclsh tests/run_bench_tests.tcl
 	$(PYTHON) tests/run_rule_tests.py
+	$(PYTHON) tests/run_well_tests.py
 
 check: netlists test layout-drc rules
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
@@ -87,6 +88,7 @@ clean:
 
 rules: $(LAYOUT_CELLS:%=build/gds/%.gds)
 	$(PYTHON) tools/rule_check.py $^
+	$(PYTHON) tools/well_check.py spice/aruwa_core.spice build/gds/aruwa_stage.gds build/gds/aruwa_buffer.gds
 
 layout-png: $(LAYOUT_CELLS:%=doc/layout/%.png)
 

@@ -41,8 +41,8 @@ capacitor CSU 1300 0 startup vdd 5.0
 note 1380 -60 "startup follows a fast supply ramp"
 
 # iref for the DAC
-mirror MPI 1800 0 iref 14
-note 1880 -60 "iref 63 uA at tt"
+mirror MPI 1800 0 iref 16
+note 1880 -60 "iref 72 uA at tt"
 
 # vg1 replica
 note 2300 -300 "vg1 replica"
@@ -63,8 +63,8 @@ note 3380 -60 "15 x 12.6 ohm, the dc drop of Le"
 mos pmos MP2R 3300 400 vg2_replica vg2_replica vg2_source 4.0 0.13 2 vg2_source
 note 3380 340 "two of M2's 30 fingers, bulk on its source like M2"
 mirror MPG2 3700 0 sink_gate 3
-mos nmos MND 3700 400 sink_gate sink_gate vss 8.0 1.0 4
-mos nmos MNS 4000 400 vg2_replica sink_gate vss 36.0 1.0 18
+mos nmos MND 3700 400 sink_gate sink_gate vss 12.0 1.0 6
+mos nmos MNS 4000 400 vg2_replica sink_gate vss 54.0 1.0 27
 note 3780 340 "4.5 x MND, 61 uA sets I2 near 1 mA"
 resistor RF2 4300 400 vg2_replica vg2 0.5 19.19
 capacitor CF2 4300 700 vg2 vss 20.0
