@@ -280,16 +280,19 @@ that now covers it. A case whose part is not built yet says so, and its row stan
      - serious
      - The proposal closes trim_code alone. Its figures must come from the sparam and trim benches with their
        own searches on the drawn well, and it counts as a further recorded attempt on s21_band and trim_reach,
-       which stay in signoff/pending until a run meets them.
-     - Rows s21_band, s21_band_mismatch, trim_code and trim_reach (benches sparam and trim). Not covered yet.
+       which stay in signoff/pending until a run meets them. Landed as the fifth layout attempt: ``signoff run
+       signoff/aruwa.toml`` reads s21_band 6.21 dB at ss_hot, where the ss die trims to code 15, trim_code 9 and
+       trim_reach -0.66 dB. s21_band and trim_reach stay in signoff/pending.
+     - Rows s21_band, s21_band_mismatch, trim_code and trim_reach (benches sparam and trim).
    * - 39
      - No noise figure was given for the change. nf_band at ss_hot has 0.41 dB left (4.59 dB), the DAC already
        has the largest share of F - 1 there (0.48 of 1.88), and a reference 14% larger raises the DAC's gm and
        its noise current at every code.
      - serious
      - Run the noise bench at every corner with the change and compare the DAC's share at ss_hot with 0.48. If
-       the row loses its margin, the reference stays at 63 uA and the well is taken alone.
-     - Row nf_band and the noise bench's shares (figure noise_dac). Not covered yet.
+       the row loses its margin, the reference stays at 63 uA and the well is taken alone. Run: nf_band reads
+       4.69 dB at ss_hot, with the DAC's share 0.50 of F - 1 = 1.94, so the reference stays at 72 uA.
+     - Row nf_band and the noise bench's shares (figure noise_dac).
    * - 40
      - With the reference at 72 uA (MPI of 16 fingers) the DAC keeps 55 mV over saturation at ss_hot and code 15
        against the headroom row's 50 mV, with no mismatch. The crossing ss_hot_bcs was already 9 mV into triode
@@ -298,9 +301,11 @@ that now covers it. A case whose part is not built yet says so, and its row stan
      - serious
      - Before the reference is raised, run the headroom bench with mismatch samples at ss_hot and rerun the
        crossings ss_hot_bcs and ff_hot_low. gain_rise at ss_hot shows whether the gain still rises up to the
-       trimmed code once the DAC sits nearer triode (case 19).
+       trimmed code once the DAC sits nearer triode (case 19). Run: headroom 55 mV at ss_hot (a DAC cell at code
+       15), trim_steps 0.34 dB, trim_span 2.05 dB at ff_cold, gain_rise 0.020 dB at ss_hot, and ``make
+       crossings`` again. The headroom bench was not run with mismatch samples.
      - Rows headroom, gain_rise, trim_steps and trim_span (benches headroom, sparam and trim), and ``make
-       crossings``. Not covered yet.
+       crossings``. Headroom under mismatch is not covered.
    * - 41
      - The dummies of M3 have gate, source and drain tied to the substrate ring on vss
        (layout/aruwa_buffer.tcl). In a p-well on rfout their N+ is forward biased by rfout, a diode into vss and
@@ -311,8 +316,11 @@ that now covers it. A case whose part is not built yet says so, and its row stan
      - Tie the dummies to rfout, replace the p+ ring on vss around M3 by a p-well tap ring on rfout, and draw
        the substrate ring outside the n-well ring. The kit's Magic rules leave the area under the deep n-well
        out of the substrate, so the p-well inside the box must be drawn such that M3 and the dummies extract
-       with their own bulk net, and the schematic gives M3's bulk as rfout so that LVS shows it.
-     - The lvs check of signoff/aruwa_buffer.toml against a schematic with M3's bulk on rfout. Not covered yet.
+       with their own bulk net, and the schematic gives M3's bulk as rfout so that LVS shows it. Done: the
+       dummies, the p-tap ring and the n-well ring are on rfout, the substrate ring on vss lies outside the deep
+       n-well, and the schematic gives M3's bulk as rfout.
+     - The lvs check of signoff/aruwa_buffer.toml (3 devices and 4 ports match; the extraction gives every
+       finger of M3 and both dummies their bulk on rfout).
    * - 42
      - Magic's IHP extraction rules give no capacitance from a well to the substrate (left as TBD in the kit's
        deck), and the README lists y with 3.9 fF to vss, so the n-well of M2 on y appears in no extracted run
@@ -323,8 +331,10 @@ that now covers it. A case whose part is not built yet says so, and its row stan
        This was read from the kit's rules and the README, and no extracted netlist was opened.
      - serious
      - Model every well junction that Magic drops in the same way, y first, and retune the fold and rerun the
-       ss_hot rows with it before the follower change is judged.
-     - Rows s21_band, s11_band and nf_band at every corner. Not covered yet.
+       ss_hot rows with it before the follower change is judged. Done: aruwa_core models M2's n-well on y with
+       the kit's isolbox model, both inner terminals on y, and Lc went to 20 nH with the reference at 72 uA to
+       win the gain back (doc/notes/isolated-follower.md).
+     - Rows s21_band, s11_band and nf_band at every corner, and tools/well_check.py in ``make rules``.
    * - 43
      - The deep n-well brings kit rules that neither the buffer's script nor the project's checks cover yet.
        NBL.a to NBL.f set a width of 1.0 um, 1.5 um of space on the same net, 3.2 um of p-well to nBuLay and 2.2
@@ -336,8 +346,11 @@ that now covers it. A case whose part is not built yet says so, and its row stan
      - moderate
      - Draw the box to these spacings from variables in layout/aruwa_buffer.tcl, with nBuLay at least 2.2 um
        inside the cell's edge so that a neighbour whose n-well reaches its own edge still passes. Run Magic's
-       DRC in its full style on aruwa_buffer, and rerun the area row (1209 of 1550 um2).
-     - ``make layout-drc`` and the drc check and area row of signoff/aruwa_buffer.toml. Not covered yet.
+       DRC in its full style on aruwa_buffer, and rerun the area row (1209 of 1550 um2). The kit's KLayout deck
+       in signoff's drc check passes the cell, with NBL.e, NBL.f and nmosi.b run. Magic's DRC still runs its
+       default style.
+     - The drc check and area row of signoff/aruwa_buffer.toml (1174 of 1550 um2). Magic's full style is not
+       run.
    * - 44
      - The kit's isolbox model is marked as an initial model without statistics, for reverse bias only and
        without bipolar action, from -40 to 125 C. The ss and ff corners and the mismatch runs therefore see the
@@ -350,8 +363,9 @@ that now covers it. A case whose part is not built yet says so, and its row stan
      - moderate
      - Keep xd at 0, the largest capacitance, unless the drawing has the feature that xd describes (the model
        ties its range to the width of the PWell block), and say so beside the instance. Since no corner moves
-       the junction, one sparam run at ss_hot with a larger box shows what a spread of it costs.
-     - The isolbox decks of this review. The sensitivity run is not covered yet.
+       the junction, one sparam run at ss_hot with a larger box shows what a spread of it costs. xd stays at 0,
+       which gives the largest capacitance, and aruwa_core says that the model stands in for the junctions.
+     - The isolbox decks of this review. The sensitivity run with a larger box is not covered yet.
    * - 45
      - The instance in aruwa_core is typed by hand as w=26u l=10u while layout/aruwa_buffer.tcl draws the box,
        so a later change to M3 moves the junction with nothing to flag it. The follower block bench simulates
@@ -362,7 +376,10 @@ that now covers it. A case whose part is not built yet says so, and its row stan
        read. The instance stays out of the aruwa_buffer schematic, because Magic's IHP extraction has no isolbox
        device and netgen would find it unmatched. The README states that it models a junction and is no designed
        device, since M3 itself stays an sg13_lv_nmos (the kit extracts an NMOS in an isolated p-well as one).
-     - Row follower_span of signoff/aruwa_buffer.toml, and the model's rows once built. Not covered yet.
+       Done otherwise: tools/well_check.py, run by ``make rules``, fails when the isolbox sizes in aruwa_core
+       differ from the outer edge of the drawn n-wells, and the follower bench includes aruwa_core's junction on
+       rfout.
+     - ``make rules`` and tests/run_well_tests.py, and row follower_span of signoff/aruwa_buffer.toml.
    * - 46
      - The exploration tied M3's bulk straight to rfout, but the isolated p-well reaches its taps through about
        3 kohm per square (the figure that the kit's Magic rules give for nmosi), and the project extracts
@@ -371,7 +388,8 @@ that now covers it. A case whose part is not built yet says so, and its row stan
        taps along both long sides of M3's 19 um row it is near 100 ohm by hand.
      - moderate
      - Put p-well taps along both long sides of the row, and run the sparam and noise benches once at ss_hot
-       with M3's bulk reaching rfout through the resistance taken from the drawing.
+       with M3's bulk reaching rfout through the resistance taken from the drawing. The p-tap ring surrounds M3
+       on all sides. The well's resistance is not simulated.
      - Not covered yet.
    * - 47
      - With the p-well and the deep n-well both on rfout, the vertical PNP (p-well, deep n-well, substrate) has
@@ -404,13 +422,16 @@ that now covers it. A case whose part is not built yet says so, and its row stan
      - moderate
      - A note in doc/notes records the isolated well, the tie of both wells to rfout, the junction's model and
        the reference, as doc/notes/follower-gate-at-vdd.md does for the gate bias. The README's ports, design
-       and layout sections take the new rfout range from runs at every corner and the crossings.
-     - The README. No bench prints the rfout level yet.
+       and layout sections take the new rfout range from runs at every corner and the crossings. Done:
+       doc/notes/isolated-follower.md, and the README's design, ports and layout sections. The rfout range of
+       0.26 to 0.67 V comes from exploration decks at the four corners at codes 0 and 15.
+     - The README and doc/notes/isolated-follower.md. No bench prints the rfout level yet.
    * - 50
      - rfout gains 40 to 51 fF, and a source follower with a capacitive load shows a negative input resistance
        at high frequency. K was 90 at its worst on the extracted cells, so the margin is large.
      - minor
-     - Rerun the stability bench at every corner and all 16 codes with the instance in aruwa_core.
+     - Rerun the stability bench at every corner and all 16 codes with the instance in aruwa_core. Run: K is 73
+       at its worst, at ss_hot.
      - Row stability_k (bench stability).
    * - 51
      - The isolated well starts from zero with the supply and follows rfout, so it adds no state to start-up.

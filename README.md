@@ -10,7 +10,7 @@ from their extraction with the coils attached. The rows that the extracted circu
 ```
                           vdd            vdd
                            |              |
-                          Lc 18 nH      aruwa_bias (constant-gm reference, start-up,
+                          Lc 20 nH      aruwa_bias (constant-gm reference, start-up,
                            |              |        replicas for vg1 and vg2, iref)
 port - bond wire - rfin - M1 - x - Le 8 nH - y - M2 - z - Cc - g - M3 - rfout - port || 100 fF
                     |  |  vg1              |   vg2  |          |  vdd   |
@@ -30,13 +30,18 @@ The bias is a constant-gm reference whose resistor is the same rppd as RL. Its c
 holds over temperature. M1's replica carries 25 times the DC drop of Ls and M2's replica is fed from x through
 15 times that of Le, so that both gate biases are referred to the node that the device's source sits on.
 
+M3 sits in a p-well isolated by a deep n-well, and both wells are tied to rfout, so M3 has no body effect
+and the p-well's junction carries no signal. Magic's extraction gives no capacitance from a well to the
+substrate, so aruwa_core models the junctions of M2's n-well on y and of M3's deep n-well on rfout with the
+kit's isolbox model, sized to the drawn wells, which `make rules` checks (doc/notes/isolated-follower.md).
+
 The follower's gate is biased at vdd through Rb (10 kohm), not near 0.85 V. rfout then sits one gate-source
 voltage of M3 below the supply, which leaves the DAC every millivolt that M3 does not need at 1.08 V and
 125 C. A bias near 0.85 V needs M3 near 0.65 V of gate-source voltage, and the width that this takes put
 more capacitance at z than the trim can make up (doc/notes/follower-gate-at-vdd.md).
 
 The DAC's base is 18 cells and its bits 2, 4, 8 and 16 cells, each cell four 1.5 um fingers at 0.13 um on its
-own instance, so the base is 9 LSB. Its reference is a two-finger diode fed with iref (63 uA at tt) through a
+own instance, so the base is 9 LSB. Its reference is a two-finger diode fed with iref (72 uA at tt) through a
 10 kohm filter. The DAC is the follower's sink at rfout, and its output conductance at code 15 (4.6 mS at tt,
 6.5 mS at ss_hot) loads the 50 ohm port; this, and not the drawn capacitance, is the larger cost at the band
 edge (doc/notes/layout-parasitics.md).
@@ -50,21 +55,21 @@ ss_hot, ss_cold and ff_cold, and a row marked open stands in `signoff/pending`.
 
 | figure | limit | at tt | worst corner | bench |
 |---|---|---|---|---|
-| S21, 3.1 to 8 GHz, after trim | at least 7 dB | 8.10 dB | 5.81 dB at ss_hot, open | sparam |
-| the same, 10 mismatch samples at ss_hot and ss_cold | at least 7 dB | | 5.63 dB at ss_hot, open | sparam |
-| S11, 3.1 to 8 GHz, after trim | at most -7 dB | -9.17 dB | -7.59 dB at ff_cold | sparam |
-| NF, 3.1 to 8 GHz, after trim | at most 5 dB | 3.20 dB | 4.59 dB at ss_hot | noise |
-| Rollett K, 0.5 to 20 GHz, all 16 codes | above 1 | 108 | 90 at ss_hot | stability |
-| S21 at 6 GHz after trim, 27 C and 1.2 V | 9 to 11 dB | 9.76 dB (code 15) | 9.15 dB at ss (code 15) | trim |
-| the same, 10 mismatch samples at tt | 9 to 11 dB | 9.50 to 9.99 dB | | trim |
-| S21 at 6 GHz at code 8, untrimmed | printed | 9.13 dB | 8.48 dB at ss | trim |
+| S21, 3.1 to 8 GHz, after trim | at least 7 dB | 8.17 dB | 6.21 dB at ss_hot, open | sparam |
+| the same, 10 mismatch samples at ss_hot and ss_cold | at least 7 dB | | 6.06 dB at ss_hot, open | sparam |
+| S11, 3.1 to 8 GHz, after trim | at most -7 dB | -9.37 dB | -7.72 dB at ff_cold | sparam |
+| NF, 3.1 to 8 GHz, after trim | at most 5 dB | 3.26 dB | 4.69 dB at ss_hot | noise |
+| Rollett K, 0.5 to 20 GHz, all 16 codes | above 1 | 89 | 73 at ss_hot | stability |
+| S21 at 6 GHz after trim, 27 C and 1.2 V | 9 to 11 dB | 10.02 dB (code 9) | 9.78 dB at ss (code 15) | trim |
+| the same, 10 mismatch samples at tt | 9 to 11 dB | 9.95 to 10.05 dB | | trim |
+| S21 at 6 GHz at code 8, untrimmed | printed | 9.90 dB | 9.12 dB at ss | trim |
 | IIP3, two tones at 6 GHz | at least -10 dBm | not built | | model, open |
-| supply current, trimmed code | at most 14 mA | 11.64 mA | | supply |
+| supply current, trimmed code | at most 14 mA | 11.07 mA | | supply |
 | model against transistors, 6 GHz | at most 0.5 dB | not built | | model, open |
-| 6 GHz tone gain from power-up, code 8 | 7 to 13 dB | 9.10 dB | 7.39 dB at ss_hot | function |
-| settling after a supply ramp | at most 10 us | 0.68 us | 1.28 us at ss_cold | startup |
-| S21, 3.1 to 10.6 GHz (stretch) | at least 6 dB | -0.52 dB | -2.52 dB at ss_hot | sparam |
-| NF at typical (stretch) | at most 4 dB | 3.20 dB | | noise |
+| 6 GHz tone gain from power-up, code 8 | 7 to 13 dB | 9.87 dB | 7.83 dB at ss_hot | function |
+| settling after a supply ramp | at most 10 us | 0.69 us | 1.22 us at ss_cold | startup |
+| S21, 3.1 to 10.6 GHz (stretch) | at least 6 dB | -1.16 dB | -2.97 dB at ss_hot | sparam |
+| NF at typical (stretch) | at most 4 dB | 3.26 dB | | noise |
 
 The project's own rows, in the same run:
 
@@ -72,10 +77,10 @@ The project's own rows, in the same run:
 |---|---|---|---|---|
 | trim span, code 0 to 15, at 6 GHz | at least 2 dB | 2.32 dB | 2.05 dB at ff_cold | trim |
 | largest step between codes, at 6 GHz | at most 0.35 dB | 0.33 dB | 0.34 dB at ss | trim |
-| code of the typical die | 5 to 10 | 15, open | | trim |
-| reach both ways less 1 dB and half the largest step | at least 0 dB | -1.16 dB, open | | trim |
-| least rise of the gain with code up to the trimmed code | at least 0 dB | 0.066 dB | 0.032 dB at ss_hot | sparam |
-| least margin over saturation, codes 0, 8 and 15 | at least 50 mV | 193 mV | 58 mV at ss_hot, a DAC cell at code 15 | headroom |
+| code of the typical die | 5 to 10 | 9 | | trim |
+| reach both ways less 1 dB and half the largest step | at least 0 dB | -0.66 dB, open | | trim |
+| least rise of the gain with code up to the trimmed code | at least 0 dB | 0.118 dB | 0.020 dB at ss_hot | sparam |
+| least margin over saturation, codes 0, 8 and 15 | at least 50 mV | 178 mV | 55 mV at ss_hot, a DAC cell at code 15 | headroom |
 | loop gain of the reference, 1 kHz to 10 GHz | at most -3 dB | -5.9 dB | -5.7 dB at ss_hot | loop |
 
 The same benches on the schematic netlists of all four cells (`signoff sim signoff/aruwa.toml BENCH --corner
@@ -83,43 +88,42 @@ CORNER --schematic`), beside the extracted figures:
 
 | figure | schematic, tt | schematic, worst | extracted, tt | extracted, worst |
 |---|---|---|---|---|
-| S21, 3.1 to 8 GHz | 9.41 dB (code 8) | 7.79 dB at ss_hot (code 12) | 8.10 dB (code 15) | 5.81 dB at ss_hot (code 15) |
-| S11, 3.1 to 8 GHz | -9.26 dB | -7.67 dB at ff_cold | -9.17 dB | -7.59 dB at ff_cold |
-| NF, 3.1 to 8 GHz | 3.22 dB | 4.16 dB at ss_hot | 3.20 dB | 4.59 dB at ss_hot |
+| S21, 3.1 to 8 GHz | 9.09 dB (code 3) | 7.70 dB at ss_hot (code 7) | 8.17 dB (code 9) | 6.21 dB at ss_hot (code 15) |
+| S11, 3.1 to 8 GHz | -9.43 dB | -7.79 dB at ff_cold | -9.37 dB | -7.72 dB at ff_cold |
+| NF, 3.1 to 8 GHz | 3.29 dB | 4.46 dB at ss_hot | 3.26 dB | 4.69 dB at ss_hot |
 
-On the schematic every binding row but the model's is met. At code 15 the drawn cells cost 0.8 dB at 6 GHz
-and tt, and 2.1 dB at 8 GHz and ss_hot (10.60 and 7.89 dB on the schematic), so every die trims to code 15.
-The capacitance left at g and z belongs mostly to M3, M2 and Cc themselves. With the DAC replaced by an ideal
-6 mA source and 60 fF, the extracted circuit reaches 7.68 dB at ss_hot, so the follower's sink at rfout, with
-0.25 V across it at ss_hot, is what a design would have to improve (doc/notes/layout-parasitics.md). These
-comparisons come from the exploration decks kept outside the project. The trim rows that centre the typical
-die stay open with it (doc/notes/trim-reach.md).
+On the schematic every binding row but the model's is met. The drawn cells move the typical die from code
+3 to code 9 and the slow die to code 15, and take 1.5 dB from S21 at ss_hot and 8 GHz. The capacitance left
+at g and z belongs mostly to M3, M2 and Cc themselves. The larger part of what S21 at ss_hot lacks is the
+DAC's conductance and capacitance at rfout: in the fourth layout attempt an ideal current source in its
+place raised S21 at ss_hot by 1.8 dB, and no cell of the kit tried came near it within rfout's headroom
+(doc/notes/layout-parasitics.md). trim_reach stays open with it (doc/notes/trim-reach.md).
 
 The function bench measures these operating points from the extracted circuit at code 8:
 
 | corner | I1 | I2 |
 |---|---|---|
-| tt | 5.11 mA | 0.90 mA |
-| ss_hot | 5.69 mA | 0.85 mA |
-| ss_cold | 4.82 mA | 0.71 mA |
-| ff_cold | 5.96 mA | 1.16 mA |
+| tt | 5.09 mA | 0.90 mA |
+| ss_hot | 5.67 mA | 0.84 mA |
+| ss_cold | 4.81 mA | 0.69 mA |
+| ff_cold | 5.94 mA | 1.16 mA |
 
 The noise bench prints each device group's share of F - 1 at the frequency where NF is worst, from the
 extracted circuit at the trimmed code:
 
-| group | tt, 3.1 GHz | ss_hot, 8 GHz |
+| group | tt, 8 GHz | ss_hot, 8 GHz |
 |---|---|---|
-| M1 | 0.40 | 0.46 |
-| M2 | 0.02 | 0.25 |
-| RL | 0.35 | 0.22 |
-| DAC | 0.11 | 0.48 |
-| follower M3 and Rb | 0.09 | 0.28 |
-| bias | 0.06 | 0.09 |
-| Le loss | 0.01 | 0.07 |
-| Lc and Ls loss, bond wire, others | 0.06 | 0.04 |
-| F - 1 in all | 1.09 | 1.88 |
+| M1 | 0.31 | 0.46 |
+| M2 | 0.15 | 0.25 |
+| RL | 0.15 | 0.24 |
+| DAC | 0.22 | 0.50 |
+| follower M3 and Rb | 0.15 | 0.29 |
+| bias | 0.07 | 0.09 |
+| Le loss | 0.05 | 0.07 |
+| Lc and Ls loss, bond wire, well junctions, others | 0.03 | 0.04 |
+| F - 1 in all | 1.12 | 1.94 |
 
-At ss_hot the DAC, which every die drives at code 15, has the largest share.
+At ss_hot the DAC, which the slow die drives at code 15, has the largest share.
 
 ## Band-pass section and the single bond wire
 
@@ -128,13 +132,13 @@ own trim search:
 
 | S21 after trim | 3.1 GHz | 6 GHz | 8 GHz | trim code |
 |---|---|---|---|---|
-| with Le and Ce | 11.46 dB | 10.03 dB | 9.41 dB | 8 |
-| Le shorted, Ce removed | 13.68 dB | 9.35 dB | 6.25 dB | 15 |
+| with Le and Ce | 11.98 dB | 9.97 dB | 9.09 dB | 3 |
+| Le shorted, Ce removed | 14.58 dB | 9.74 dB | 6.32 dB | 15 |
 
-Without the section the choke alone folds the current, and S21 falls by 7.4 dB from 3.1 to 8 GHz. With it
-the fall is 2.1 dB. `make s11-single-wire` replaces the double bond by one 1 nH wire of 0.2 ohm, on the
-extracted cells at tt: S11 is then at most -6.79 dB over the band, which misses -7 dB as the plan expects
-of this case, and S21 at least 7.65 dB.
+Without the section the choke alone folds the current, and S21 falls by 8.3 dB from 3.1 to 8 GHz. With it
+the fall is 2.9 dB. `make s11-single-wire` replaces the double bond by one 1 nH wire of 0.2 ohm, on the
+extracted cells at tt: S11 is then at most -6.80 dB over the band, which misses -7 dB as the plan expects
+of this case, and S21 at least 8.29 dB.
 
 ## Crossings
 
@@ -170,9 +174,9 @@ to. Every figure below is from `signoff run` (signoff 1.6c) on `signoff/aruwa_st
 
 | figure | limit | at tt | worst corner | bench |
 |---|---|---|---|---|
-| S11 of the stage, 3.1 to 8 GHz, code 8 | at most -7 dB | -9.20 dB | -7.61 dB at ff_cold | stage |
-| follower gain at 6 GHz, code 15 less code 0, 27 C and 1.2 V | at least 2 dB | 1.95 dB, open | 1.71 dB at ff_cold, open | follower |
-| least rise of the DAC's current from one code to the next | at least 0 | 181 uA | 174 uA at ss_cold | dac |
+| S11 of the stage, 3.1 to 8 GHz, code 8 | at most -7 dB | -9.40 dB | -7.75 dB at ff_cold | stage |
+| follower gain at 6 GHz, code 15 less code 0, 27 C and 1.2 V | at least 2 dB | 1.87 dB, open | 1.65 dB at ff_cold, open | follower |
+| least rise of the DAC's current from one code to the next | at least 0 | 207 uA | 200 uA at ss_cold | dac |
 
 The stage bench (`benches/stage.tcl`) runs the whole amplifier with the extracted stage, the coils of
 `spice/aruwa.spice`, the bond wire and the ports of `benches/ports_sparam.spice`. The follower, the DAC at
@@ -183,23 +187,24 @@ the end of a 5 us transient from zero.
 
 | corner | transimpedance at 3.1, 6 and 8 GHz | input resistance at 6 GHz | I1 | I2 |
 |---|---|---|---|---|
-| tt | 50.19, 50.67, 50.19 dB ohm | 37.6 ohm | 5.11 mA | 0.90 mA |
-| ss_hot | 50.58, 50.20, 49.08 dB ohm | 42.9 ohm | 5.69 mA | 0.85 mA |
-| ss_cold | 50.60, 50.73, 49.87 dB ohm | 36.4 ohm | 4.82 mA | 0.71 mA |
-| ff_cold | 49.73, 50.85, 51.04 dB ohm | 31.8 ohm | 5.96 mA | 1.16 mA |
+| tt | 50.55, 50.45, 50.10 dB ohm | 36.8 ohm | 5.09 mA | 0.90 mA |
+| ss_hot | 50.81, 49.74, 49.07 dB ohm | 41.4 ohm | 5.67 mA | 0.84 mA |
+| ss_cold | 50.95, 50.46, 49.81 dB ohm | 35.6 ohm | 4.81 mA | 0.69 mA |
+| ff_cold | 50.13, 50.90, 50.74 dB ohm | 32.0 ohm | 5.94 mA | 1.16 mA |
 
 The follower bench (`benches/follower.tcl`) drives z of the extracted follower from an ideal source and
 loads rfout with the port behind its 1 nF block and the 100 fF of the mixer. The DAC and the bias are
-schematics. The bias's x pin feeds only the vg2 replica, so it is tied to vdd. The gain from z to rfout is
+schematics, and rfout carries the deep n-well's junction from aruwa_core. The bias's x pin feeds only the
+vg2 replica, so it is tied to vdd. The gain from z to rfout is
 read at 6 GHz at every code, at 27 C and 1.2 V, so ss_hot and ss_cold give the same figures. The follower
 alone spans less than the amplifier (2.05 dB at ff_cold), because the transimpedance at z also rises with
 code. In the stage bench's circuit at ff, 27 C and 1.2 V it rises by 0.25 dB from code 0 to 15 (doc/notes/follower-span.md).
 
 | process | gain at code 0 | gain at code 15 | span | least step |
 |---|---|---|---|---|
-| tt | -8.47 dB | -6.52 dB | 1.95 dB | 0.055 dB, code 14 to 15 |
-| ss | -8.94 dB | -6.87 dB | 2.08 dB | 0.060 dB, code 14 to 15 |
-| ff | -7.89 dB | -6.18 dB | 1.71 dB | 0.046 dB, code 14 to 15 |
+| tt | -7.61 dB | -5.74 dB | 1.87 dB | 0.051 dB, code 14 to 15 |
+| ss | -8.12 dB | -6.14 dB | 1.98 dB | 0.056 dB, code 14 to 15 |
+| ff | -7.04 dB | -5.39 dB | 1.65 dB | 0.042 dB, code 14 to 15 |
 
 The DAC bench (`benches/dac.tcl`) holds rfout of the extracted DAC at 0.2 V, the low end of its range,
 with the bias as schematic, and reads the current that it sinks at the end of a 5 us transient from zero at
@@ -207,10 +212,10 @@ every code. The largest step is given in LSB, the mean step from code 0 to 15.
 
 | corner | code 0 | code 8 | code 15 | least step | largest step |
 |---|---|---|---|---|---|
-| tt | 1.63 mA | 3.07 mA | 4.34 mA | 181 uA | 1.000 LSB |
-| ss_hot | 1.81 mA | 3.42 mA | 4.83 mA | 201 uA | 1.000 LSB |
-| ss_cold | 1.57 mA | 2.97 mA | 4.19 mA | 174 uA | 1.000 LSB |
-| ff_cold | 2.04 mA | 3.85 mA | 5.44 mA | 227 uA | 1.000 LSB |
+| tt | 1.87 mA | 3.52 mA | 4.97 mA | 207 uA | 1.000 LSB |
+| ss_hot | 2.07 mA | 3.91 mA | 5.52 mA | 230 uA | 1.000 LSB |
+| ss_cold | 1.80 mA | 3.40 mA | 4.80 mA | 200 uA | 1.000 LSB |
+| ff_cold | 2.33 mA | 4.41 mA | 6.22 mA | 259 uA | 1.000 LSB |
 
 Each bench is one ngspice session on one thread with the corner's seed. In `signoff sim` at one corner, the
 stage and follower benches take about 5 s and the DAC bench about 30 s.
@@ -220,7 +225,7 @@ stage and follower benches take about 5 s and the DAC bench about 30 s.
 | port | direction | DC level | notes |
 |---|---|---|---|
 | rfin | in | about 0.07 V | source of M1, DC path through Ls; the driver must be AC-coupled |
-| rfout | out | vdd less M3's vgs, 0.25 to 0.65 V | drives the mixer (100 fF); AC-coupled at the load |
+| rfout | out | vdd less M3's vgs, 0.26 to 0.67 V | drives the mixer (100 fF); AC-coupled at the load |
 | trim3 to trim0 | in | CMOS, 1 = vdd | gain code, static in operation, trim3 is the MSB, reset code 8 |
 | vdd | supply | 1.08 to 1.32 V | |
 | vss | ground | 0 V | substrate |
@@ -230,7 +235,7 @@ stage and follower benches take about 5 s and the DAC bench about 30 s.
 aruwa_stage, aruwa_buffer and aruwa_dac are drawn by Magic scripts in `layout/`, which place the kit's own
 device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rppd) and wire them with plain paint and vias.
 Every device size is a variable at the top of its script, or for aruwa_dac in `tools/dac_sizes.tcl`. M1,
-M2 and M3 have 2 um fingers and a shorted dummy finger at each end, and sit inside substrate tie rings. M2
+M2 and M3 have 2 um fingers and a shorted dummy finger at each end, and sit inside tie rings (M3's on rfout). M2
 has its own n-well with an n-tap ring on y, its bulk. The coil terminals x and y are on TopMetal2, and
 every port is labelled on metal at the cell edge.
 
@@ -251,13 +256,18 @@ has no contacts and no metal. Ce lies left of M2 over the gap between the gate b
 
 In aruwa_buffer Cc is one 25.8 um unit with its top plate on z. A Metal1 shield on rfout lies under its bottom
 plate and 0.3 um past it, so that the plate's capacitance goes to the follower's output, which follows g,
-rather than to the substrate. M3 has its source bus (rfout) below the device and its drain bus (vdd) above,
-so that only source columns face the gate bar, and rfout taps straight down to the shield. The gate bar rises
-to Metal5 at its left end and drops onto Cc's bottom plate. Rb stands upright beside the tie ring without a
-guard ring of its own, its upper pad in the drain bus and its g pad joined to the plate's edge on Metal5. The
-end columns of M3 are drains, which puts the larger junction on vdd. Of the 21.7 fF that g and z see in the
-weighting of doc/notes/layout-parasitics.md, about 7 fF are M3's poly heads, finger ends and the generator's
-gate bar and about 6 fF Cc's bottom plate, which no drawing of the wiring removes.
+rather than to the substrate. M3 and its dummies stand in a p-well isolated by a deep n-well of 24.6 by
+7.3 um. Its p-tap ring lies 1.24 um inside the deep n-well's edge, and an n-well frame from 0.24 um outside
+to 0.65 um inside that edge carries an n-tap ring. Both rings and the dummies are on rfout, and the
+substrate ring on vss lies 0.5 um outside the deep n-well. The kit's sg13g2::deep_nwell_draw was not used,
+because its n-taps straddle the deep n-well's edge, which reads back from GDS as two contact types, and its
+n-well overlaps the deep n-well by less than nmosi.d asks. M3 has its source bus (rfout) below the device
+over the well and its drain bus (vdd) above, past the n-well ring, so that only source columns face the gate
+bar. The gate's via stack stays inside the p-tap ring below M3 and rises to Metal5 and Cc's bottom plate.
+Rb stands upright beside the rings without a guard ring of its own, its upper pad in the drain bus and its
+g pad joined to the plate's edge on Metal5. The end columns of M3 are drains, which puts the larger junction
+on vdd. About 7 fF of what g sees are M3's poly heads, finger ends and the generator's gate bar and about
+6 fF Cc's bottom plate, which no drawing of the wiring removes.
 
 aruwa_dac takes its sizes and counts from `tools/dac_sizes.tcl`, which `tools/gen_dac.tcl` also reads for
 the schematic. Its 48 cells stand in a 3 by 16 array, point-symmetric about its centre, so that the
@@ -283,7 +293,7 @@ all at the bottom edge, and vss is on Metal1 at the left edge.
 | cell | devices | size | area | budget | Magic DRC | rule script | KLayout DRC | LVS | wiring |
 |---|---|---|---|---|---|---|---|---|---|
 | aruwa_stage | M1 w=100u ng=50, M2 w=60u ng=30, RL w=2u l=4.4u | 111.2 x 71.9 um | 8000 um2 | 8500 um2 | 0 errors | 0 violations | 0 errors | match | 97.6 fF |
-| aruwa_buffer | M3 w=72u ng=36, Cc 25.8 um, Rb w=0.5u l=19.2u | 28.7 x 42.1 um | 1209 um2 | 1550 um2 | 0 errors | 0 violations | 0 errors | match | 87.2 fF |
+| aruwa_buffer | M3 w=72u ng=36 in an isolated p-well, Cc 25.8 um, Rb w=0.5u l=19.2u | 28.7 x 40.9 um | 1174 um2 | 1550 um2 | 0 errors | 0 violations | 0 errors | match | 92.3 fF |
 | aruwa_dac | 48 cells w=6u ng=4 l=0.13u, 23 cap_cmim 20 um, rfilter w=0.5u l=19u | 87.7 x 163.9 um | 14377 um2 | 15500 um2 | 0 errors | 0 violations | 0 errors | match | 622.6 fF |
 
 The figures are from `make layout-drc`, `make rules` and `signoff run` (signoff 1.6c) on
@@ -301,13 +311,13 @@ The wiring capacitance between the RF nets is the sum of the `Cw` lines for each
 | y to z | 3.5 fF |
 | y to vss, to vg2 | 3.9 fF, 4.4 fF |
 | z to vss, to vg2 | 1.8 fF, 0.6 fF |
-| g to rfout | 10.5 fF |
-| g to vss, to vdd | 7.4 fF, 1.7 fF |
-| z to vss in aruwa_buffer | 3.4 fF |
-| rfout to vss, to vdd | 36.0 fF, 17.1 fF |
+| g to rfout | 14.9 fF |
+| g to vss, to vdd | 3.2 fF, 1.6 fF |
+| z to vss in aruwa_buffer | 3.3 fF |
+| rfout to vss, to vdd | 39.0 fF, 20.5 fF |
 
-With the shield, g keeps 7.4 fF to vss, from M3's gate bar and gate poly, the gate wire, Rb's end and the
-edge of Cc's bottom plate beyond the shield. Magic also reports the body of each rppd as a floating net with
+g keeps 3.2 fF to vss, from Rb's end, the gate wire outside the well and the edge of Cc's bottom plate
+beyond the shield. The gate bar and poly now lie over the well on rfout. Magic also reports the body of each rppd as a floating net with
 1.5 fF (RL) and 2.6 fF (Rb) to vss. The extraction holds capacitance only, so neither the partial contact
 coverage nor the one-sided gate bar adds resistance in simulation.
 
@@ -354,6 +364,12 @@ against a GDS of another layer set, whose metal would otherwise read as empty an
 `tests/run_rule_tests.py` draws the cases of `tests/cases/rule_cases.txt` just inside and just outside every
 bound and checks those failures.
 
+`make rules` also runs `tools/well_check.py`, which measures the outer edge of the n-well in aruwa_stage
+(M2's, on y) and in aruwa_buffer (around M3's deep n-well, on rfout) and fails unless the isolbox instances
+of `spice/aruwa_core.spice` have the same w and l to 10 nm. It fails as well on a missing GDS or core file,
+on more than one n-well shape in a cell, and on a well subcircuit without exactly one isolbox instance with
+its w and l. `tests/run_well_tests.py` draws such cases.
+
 `make layout-png` writes `doc/layout/CELL.png` of each drawn cell with `tools/layout_png.py`, about 800 px on
 the long side in the kit's layer colours, captioned with its source and the cell's size.
 
@@ -370,7 +386,7 @@ not built yet.
 | `make` | netlists the leaf cells from xschem, draws the layouts and runs the function and sparam benches at tt |
 | `make layout` | writes the GDS of each drawn cell from its Magic script into `build/gds/` |
 | `make layout-drc` | Magic's DRC on each GDS, which fails on any error |
-| `make rules` | the project's own LU.b and wide-metal spacing script on every drawn cell's GDS |
+| `make rules` | the project's own LU.b and wide-metal spacing script on every drawn cell's GDS, and the well check |
 | `make layout-png` | a picture of every drawn cell in `doc/layout/` |
 | `make check` | the test command: the trim, bench measurement and rule script tests, the layouts with their Magic DRC and rule script, then `signoff run` on every configuration in `signoff/` |
 | `make s11-single-wire` | S11 with one 1 nH bond wire in place of the double bond, at tt |

@@ -12,6 +12,7 @@ span and trim_steps trade against each other.
 | 1 | base 7.5 LSB, cells of 2 um fingers at 0.2 um, M3 80 um (third layout attempt) | 1.95, 1.70 dB | 0.39 dB at ss | `signoff run signoff/aruwa_buffer.toml` |
 | 2 | base 9 LSB, cells of 1.5 um fingers at 0.13 um, M3 72 um, iref 63 uA (the design) | 1.95, 1.71 dB | 0.34 dB at ss | `signoff run` on both configurations |
 | 3 | as 2 with a base of 7.5 LSB and iref 68 uA | 2.27, 2.00 dB | 0.42 dB at ss | `signoff sim signoff/aruwa_buffer.toml follower`, and the exploration decks for the steps |
+| 4 | as 2 with M3 in an isolated p-well on rfout, its well's junction on rfout and iref 72 uA (the design) | 1.87, 1.65 dB | 0.34 dB at ss | `signoff run` on both configurations |
 
-The third attempt meets the follower's row and misses trim_steps, a row of the whole amplifier, so the design
-keeps the second. follower_span stays in signoff/pending with its figure.
+The third attempt meets the follower's row and misses trim_steps, a row of the whole amplifier. The design
+is the fourth, where the follower's gain is higher and flatter with code. follower_span stays in signoff/pending with its figure.

@@ -8,7 +8,7 @@ RL and about 100 fF already set a pole near 2.5 GHz. Single capacitors added to 
 1.5 dB at 6 and 8 GHz for g to vss alone.
 
 Attempts on the extracted cells, each judged with the trim and sparam benches of `signoff/aruwa.toml` at
-ss_hot (the last two by `signoff run signoff/aruwa.toml`):
+ss_hot (the last three by `signoff run signoff/aruwa.toml`):
 
 | attempt | change | S21 at ss_hot | S21 at 6 GHz, tt, code 15 |
 |---|---|---|---|
@@ -16,6 +16,7 @@ ss_hot (the last two by `signoff run signoff/aruwa.toml`):
 | 2 | finger metal on one side each for drain and source, Cc one 1 pF unit over a shield on rfout, DAC drawn | 4.90 dB | 9.17 dB |
 | 3 | I2 up by half with a wider sink mirror, Le 8 nH, Lc 18 nH, the DAC's tail up by a third and its base at 7.5 LSB | 5.32 dB | 9.71 dB |
 | 4 | z strapped on Metal3 with RL beside M2, M3's gate taken to Metal5 at the device, DAC cells of 1.5 um fingers at 0.13 um, RL 600 ohm, M3 72 um, DAC base 9 LSB with iref at 63 uA | 5.81 dB | 9.76 dB |
+| 5 | M3 in a p-well isolated by a deep n-well on rfout, both wells' junctions modelled, Lc 20 nH, iref 72 uA, MNS 54 um | 6.21 dB | 10.52 dB |
 
 In the second drawing rfin to x is 9.0 fF and y to z 5.8 fF, but g keeps 8.0 fF to vss (M3's gate bar and
 poly, the gate wire and Rb) and 10.9 fF to the shield on rfout. The extracted z node carries 116 fF against
@@ -51,8 +52,9 @@ triode at ss_hot), and the base of 9 LSB with a smaller iref holds the trim step
 
 ## What is left
 
-S21 at ss_hot misses by 1.2 dB. The follower's gate is at vdd, so rfout sits at 0.25 V at ss_hot and code 15,
-and the sink there has to carry about 6.5 mA in that headroom. No single device of the kit found here does
+The fifth attempt removes M3's body effect (isolated-follower.md), which gave back what modelling M2's
+n-well took and more. S21 at ss_hot now misses by 0.8 dB. The follower's gate is at vdd, so rfout sits at 0.27 V at ss_hot and code 15,
+and the sink there has to carry about 6 mA in that headroom. No single device of the kit found here does
 this with under about 1 mS and 60 fF, which is what the ideal-source run needs, and a cascode takes another
 0.2 V that the follower does not leave. The parasitics left at g and z belong to M3, M2 and Cc themselves.
 The row stays in signoff/pending with its best figure.

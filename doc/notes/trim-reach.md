@@ -25,16 +25,21 @@ stays in signoff/pending with its best figure.
 
 On the extracted cells the drawn stage and buffer cost about 1 dB at 6 GHz, so the typical die trims to
 code 15 and no reach is left above it (layout-parasitics.md). Attempts on the extracted cells, the first two
-by `signoff run signoff/aruwa.toml`, the third from the exploration decks on the same extracted netlists:
+by `signoff run signoff/aruwa.toml`, the third from the exploration decks on the same extracted netlists, the
+fourth by `signoff run signoff/aruwa.toml` again:
 
 | attempt | change | tt code | reach up, down | largest step | margin | other rows |
 |---|---|---|---|---|---|---|
 | 1 | base 7.5 LSB, the tail up a third (third layout attempt) | 15 | 0, 2.36 dB | 0.39 dB at ss | -1.19 dB | trim_steps, gain_rise and headroom missed |
 | 2 | base 9 LSB, iref 63 uA, DAC cells at 0.13 um, M3 72 um (fourth layout attempt) | 15 | 0, 2.32 dB | 0.34 dB at ss | -1.16 dB | met |
 | 3 | as 2 with Lc 24 nH and iref 77 uA | 9 | 0.42, 1.61 dB | 0.30 dB | -0.73 dB | headroom missed (19 mV at ss_hot), s21_band 5.51 dB |
+| 4 | M3 in an isolated p-well on rfout, both wells' junctions modelled, Lc 20 nH, iref 72 uA (isolated-follower.md) | 9 | 0.50, 1.81 dB | 0.34 dB at ss | -0.66 dB | met |
 
 The third attempt moves gain from 8 to 6 GHz and raises the tail, which centres the tt die but takes the
 headroom and the band edge that the second keeps. Even with the DAC replaced by an ideal 6.9 mA source, the third
 layout attempt's stage with the redrawn follower gave 10.9 dB at 6 GHz, tt and code 15, short of the 11.2 dB that a die trimmed to
-10 dB at code 10 or below needs for its reach. trim_code and trim_reach stay in signoff/pending with the
-second attempt's figures, which is the design.
+10 dB at code 10 or below needs for its reach. The fourth attempt, the design, centres the typical die at
+code 9 and meets trim_code, but 0.50 dB of reach is left above it. Its span at tt is 2.32 dB, short of the
+2.33 dB that two reaches of 1 dB and half a step need even with the die in the middle, while the base that
+holds the steps at ss under 0.35 dB keeps the span there. trim_reach stays in signoff/pending with the
+fourth attempt's figure.
