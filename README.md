@@ -147,23 +147,23 @@ ranges (corners in `tools/crossings.toml`). Misses stand in `signoff/pending`. F
 
 | crossing | gain at 6 GHz, code 8 | I1, I2 | settling | least margin over saturation |
 |---|---|---|---|---|
-| ss, 1.08 V, -40 C, worst-case passives | 9.16 dB | 4.82, 0.71 mA | 1.28 us | 89 mV, DAC at code 15 |
-| ff, 1.08 V, 125 C, best-case passives | 8.20 dB | 7.42, 1.14 mA | 0.55 us | -75 mV, M2, open |
-| ss, 1.2 V, 27 C, best-case passives | 9.06 dB | 5.31, 0.91 mA | 0.71 us | 170 mV |
-| ff, 1.2 V, 27 C, worst-case passives | 9.23 dB | 4.95, 0.90 mA | 0.74 us | 145 mV |
-| ss, 1.08 V, 125 C, best-case passives | 7.57 dB | 6.71, 1.01 mA | 0.71 us | -9 mV, MNS, open |
+| ss, 1.08 V, -40 C, worst-case passives | 9.82 dB | 4.81, 0.69 mA | 1.22 us | 89 mV, DAC at code 15 |
+| ff, 1.08 V, 125 C, best-case passives | 8.60 dB | 7.39, 1.12 mA | 0.57 us | -89 mV, M2, open |
+| ss, 1.2 V, 27 C, best-case passives | 9.73 dB | 5.29, 0.90 mA | 0.72 us | 177 mV |
+| ff, 1.2 V, 27 C, worst-case passives | 10.03 dB | 4.94, 0.91 mA | 0.74 us | 131 mV |
+| ss, 1.08 V, 125 C, best-case passives | 7.97 dB | 6.68, 0.99 mA | 0.71 us | -13 mV, MNS, open |
 
 | skewed corner | bench | figures |
 |---|---|---|
-| sf, 27 C, 1.2 V | trim | code 15, 9.78 dB, span 2.26 dB, largest step 0.32 dB |
-| fs, 27 C, 1.2 V | trim | code 15, 9.80 dB, span 2.33 dB, largest step 0.32 dB |
-| sf, -40 C, 1.08 V | headroom | 94 mV |
-| fs, -40 C, 1.08 V | headroom | 156 mV |
+| sf, 27 C, 1.2 V | trim | code 9, 10.03 dB, span 2.24 dB, largest step 0.32 dB, reach margin -0.68 dB |
+| fs, 27 C, 1.2 V | trim | code 8, 9.94 dB, span 2.33 dB, largest step 0.33 dB, reach margin -0.53 dB |
+| sf, -40 C, 1.08 V | headroom | 96 mV |
+| fs, -40 C, 1.08 V | headroom | 165 mV |
 
-The trimmed gain holds 9 to 11 dB at the skewed corners, and their steps stay under 0.35 dB. At ff, 125 C
-and 1.08 V with best-case rppd the constant-gm currents are highest and the rppd lowest, which puts z, at
-I2 RL, too close to y for M2. At ss, 125 C and 1.08 V with best-case rppd the vg2 sink MNS leaves
-saturation at every code.
+The trimmed gain holds 9 to 11 dB at the skewed corners, and their steps stay under 0.35 dB, though one of
+the ten mismatch samples at fs reads 0.350 dB. Their reach misses as at tt. At ff, 125 C and 1.08 V with
+best-case rppd the constant-gm currents are highest and the rppd lowest, which puts z, at I2 RL, too close
+to y for M2. At ss, 125 C and 1.08 V with best-case rppd the vg2 sink MNS leaves saturation at every code.
 
 ## Block benches
 
