@@ -400,7 +400,7 @@ not built yet.
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells aruwa_stage, aruwa_buffer, aruwa_dac and aruwa_bias, schematic and symbol each |
-| `spice/` | hand SPICE above the leaves (aruwa_core, aruwa) and models of the coils and the bond wire |
+| `spice/` | hand SPICE above the leaves (aruwa_core with the wells' junctions, aruwa) and models of the coils and the bond wire |
 | `benches/` | the benches: trim, sparam, noise and supply run the trim search themselves, headroom and loop are commands too, stage, follower and dac are the block benches of the drawn cells, the others are decks; the port networks are in `ports_sparam.spice` and `ports_noise.spice`, and the supply and trim pins in `pins.spice` |
 | `trim/` | the production trim procedure and its ngspice reader |
 | `tests/` | tests of the trim procedure, of the benches' measurements and of the layout rule script, their cases in `tests/cases/` and the planted faults in `tests/faults/` |
