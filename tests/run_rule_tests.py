@@ -12,30 +12,12 @@ tests = os.path.dirname(os.path.abspath(__file__))
 root = os.path.dirname(tests)
 sys.path.insert(0, os.path.join(root, "tools"))
 import rule_check
+from checks import check, expect, finish
 
 script = os.path.join(root, "tools", "rule_check.py")
 cases_file = os.path.join(tests, "cases", "rule_cases.txt")
 scratch = os.path.join(root, "build", "rule_tests")
 rules = ["LU.b"] + [rule[0] for rule in rule_check.SPACING_RULES]
-passed = 0
-misses = []
-
-
-def check(name, body):
-    global passed
-    try:
-        body()
-    except Exception as error:
-        misses.append(f"{name}: {error}")
-        print(f"MISS {name}: {error}")
-    else:
-        passed += 1
-        print(f"ok   {name}")
-
-
-def expect(condition, message):
-    if not condition:
-        raise AssertionError(message)
 
 
 def run(*paths, environment=None):
@@ -247,9 +229,4 @@ check("violation in the second file", violation_in_second_file)
 check("layout picture", layout_picture)
 check("layout picture of a missing GDS", layout_picture_of_missing_gds)
 
-if misses:
-    print("\nmisses:")
-    for miss in misses:
-        print(f"  {miss}")
-print(f"{passed} passed, {len(misses)} failed")
-sys.exit(1 if misses else 0)
+finish()

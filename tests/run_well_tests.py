@@ -6,30 +6,14 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from checks import check, expect, finish
+
 tests = os.path.dirname(os.path.abspath(__file__))
 root = os.path.dirname(tests)
 script = os.path.join(root, "tools", "well_check.py")
 core = os.path.join(tests, "cases", "well_core.spice")
 scratch = os.path.join(root, "build", "well_tests")
-passed = 0
-misses = []
-
-
-def check(name, body):
-    global passed
-    try:
-        body()
-    except Exception as error:
-        misses.append(f"{name}: {error}")
-        print(f"MISS {name}: {error}")
-    else:
-        passed += 1
-        print(f"ok   {name}")
-
-
-def expect(condition, message):
-    if not condition:
-        raise AssertionError(message)
 
 
 def write_gds(name, layer, boxes):
@@ -124,5 +108,4 @@ for name, body in [("as drawn, the rfout well a ring", as_drawn), ("one side 50 
                    ("missing core", missing_core)]:
     check(name, body)
 
-print(f"{passed} passed, {len(misses)} failed")
-sys.exit(1 if misses else 0)
+finish()
