@@ -347,10 +347,11 @@ that now covers it. A case whose part is not built yet says so, and its row stan
      - Draw the box to these spacings from variables in layout/aruwa_buffer.tcl, with nBuLay at least 2.2 um
        inside the cell's edge so that a neighbour whose n-well reaches its own edge still passes. Run Magic's
        DRC in its full style on aruwa_buffer, and rerun the area row (1209 of 1550 um2). The kit's KLayout deck
-       in signoff's drc check passes the cell, with NBL.e, NBL.f and nmosi.b run. Magic's DRC still runs its
-       default style.
+       in signoff's drc check passes the cell, with NBL.e, NBL.f and nmosi.b run. Magic's DRC in its full
+       style, run once on the three cells, reports no nmosi or NBL error but flags MIM.e at every cap_cmim,
+       the generator's own included, which the kit's KLayout deck passes, so the gate keeps the default style.
      - The drc check and area row of signoff/aruwa_buffer.toml (1174 of 1550 um2). Magic's full style is not
-       run.
+       a gate.
    * - 44
      - The kit's isolbox model is marked as an initial model without statistics, for reverse bias only and
        without bipolar action, from -40 to 125 C. The ss and ff corners and the mismatch runs therefore see the
