@@ -287,6 +287,18 @@ proc aruwa_bench::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+# a figure for each code's reading, named PREFIX_codeN_UNIT, and the steps
+# between them, with the codes of the least step printed
+proc aruwa_bench::code_figures {readings prefix unit} {
+    foreach reading $readings {
+        lassign $reading code value
+        figure ${prefix}_code${code}_$unit $value
+    }
+    set steps [steps $readings]
+    puts "least step: code [dict get $steps least_code] to [expr {[dict get $steps least_code] + 1}]"
+    return $steps
+}
+
 proc aruwa_bench::run {body} {
     if {[catch {uplevel 1 $body} message]} {
         puts stderr "bench failed: $message"

@@ -24,13 +24,8 @@ aruwa_bench::run {
     }]
     aruwa_ngspice::stop $session
 
-    foreach reading $currents {
-        lassign $reading code current
-        aruwa_bench::figure current_code${code}_ua $current
-    }
-    set steps [aruwa_bench::steps $currents]
+    set steps [aruwa_bench::code_figures $currents current ua]
     aruwa_bench::figure min_step_ua [dict get $steps least]
-    puts "least step: code [dict get $steps least_code] to [expr {[dict get $steps least_code] + 1}]"
     aruwa_bench::figure max_step_lsb [aruwa_bench::in_lsb [dict get $steps largest] $steps]
     puts "largest step: code [dict get $steps largest_code] to [expr {[dict get $steps largest_code] + 1}]"
 }

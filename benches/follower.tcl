@@ -26,12 +26,7 @@ aruwa_bench::run {
     }]
     aruwa_ngspice::stop $session
 
-    foreach reading $gains {
-        lassign $reading code gain
-        aruwa_bench::figure gain6_code${code}_db $gain
-    }
-    set steps [aruwa_bench::steps $gains]
+    set steps [aruwa_bench::code_figures $gains gain6 db]
     aruwa_bench::figure span_db [dict get $steps span]
     aruwa_bench::figure min_step_db [dict get $steps least]
-    puts "least step: code [dict get $steps least_code] to [expr {[dict get $steps least_code] + 1}]"
 }
