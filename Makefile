@@ -50,6 +50,7 @@ layout-drc: layout
 test:
 	tclsh tests/run_trim_tests.tcl
 	tclsh tests/run_bench_tests.tcl
+	tclsh tests/run_model_tests.tcl
 	$(PYTHON) tests/run_rule_tests.py
 	$(PYTHON) tests/run_well_tests.py
 
