@@ -8,14 +8,21 @@ SIM := signoff sim signoff/aruwa.toml
 LAYOUT_CELLS := aruwa_stage aruwa_buffer aruwa_dac
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON := $(or $(PYTHON_EXE),python3)
+MODEL := build/model/aruwa_lna.osdi
 
-.PHONY: all netlists layout layout-drc rules layout-png test check pending crossings s11-single-wire technique clean
+.PHONY: all model netlists layout layout-drc rules layout-png test check pending crossings s11-single-wire technique clean
 
-all: netlists layout
+all: netlists model layout
 	$(SIM) function --corner tt
 	$(SIM) sparam --corner tt
 
 netlists: $(NETLISTS)
+
+model: $(MODEL)
+
+$(MODEL): model/aruwa_lna.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 xschem/aruwa_dac.sch xschem/aruwa_dac.sym &: tools/gen_dac.tcl tools/dac_sizes.tcl tools/xschem_writer.tcl
 	tclsh tools/gen_dac.tcl
@@ -54,7 +61,7 @@ test:
 	$(PYTHON) tests/run_rule_tests.py
 	$(PYTHON) tests/run_well_tests.py
 
-check: netlists test layout-drc rules
+check: netlists model test layout-drc rules
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@$(MAKE) --no-print-directory pending
 
@@ -66,7 +73,7 @@ CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs ss_hot_bcs
 
 # shortest benches at the crossings of the ranges, outside CI; every case
 # runs, and the target fails at the end if any row missed
-crossings: netlists
+crossings: netlists model
 	@status=0; \
 	for corner in $(CROSSINGS); do \
 	    for bench in function startup headroom; do \

@@ -9,6 +9,7 @@ rtrim2 t2 trim2 1k
 rtrim1 t1 trim1 1k
 rtrim0 t0 trim0 1k
 
-* supply, ramped from zero in transients
-.param ramp=10n
-vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+* supply, ramped from supply_start in transients; a start at vdd keeps
+* the operating point, which a transient takes at its time-zero value
+.param ramp=10n supply_start=0
+vsupply vdd 0 dc {vdd} pwl(0 {supply_start} {ramp} {vdd})

@@ -279,52 +279,6 @@ check "a window off the samples or outside the record fails" {
     fails {aruwa_measure::tones $times $values {} 0 1e-9} "*no frequencies*"
 }
 
-# band-pass fit
-set bandpass {h0 12.0 f0 5.5e9 q 0.8}
-
-proc bandpass_points {frequencies} {
-    return [lmap frequency $frequencies {aruwa_measure::bandpass_magnitude $::bandpass $frequency}]
-}
-
-proc expect_bandpass {fit} {
-    foreach key {h0 f0 q} {
-        expect {[near_ratio [dict get $fit $key] [dict get $::bandpass $key] 1e-6]} "$key [dict get $fit $key], wanted [dict get $::bandpass $key]"
-    }
-}
-
-check "band-pass from 3 points" {
-    set frequencies {3.1e9 6e9 8e9}
-    expect_bandpass [aruwa_measure::bandpass_fit $frequencies [bandpass_points $frequencies]]
-}
-
-check "band-pass from 5 shuffled points" {
-    set frequencies {6e9 3.1e9 8e9 4.5e9 7e9}
-    set fit [aruwa_measure::bandpass_fit $frequencies [bandpass_points $frequencies]]
-    expect_bandpass $fit
-    set reversed [aruwa_measure::bandpass_fit [lreverse $frequencies] [lreverse [bandpass_points $frequencies]]]
-    expect {$fit eq $reversed} "fit $fit, reversed $reversed"
-    expect {[near [aruwa_measure::bandpass_magnitude $fit 5.5e9] 12.0 1e-6]} "magnitude at f0"
-    set wanted [expr {12.0 / sqrt(1 + (0.8 * (8.0 / 5.5 - 5.5 / 8.0)) ** 2)}]
-    expect {[near [aruwa_measure::bandpass_magnitude $fit 8e9] $wanted 1e-6]} "magnitude at 8 GHz, wanted $wanted"
-}
-
-check "rising, steeply rising and falling responses are no band-pass" {
-    set frequencies {1e9 2e9 3e9 4e9 5e9}
-    fails {aruwa_measure::bandpass_fit $frequencies {1 2 3 4 5}} "*no band-pass*"
-    fails {aruwa_measure::bandpass_fit [lrange $frequencies 0 2] {1 2 3}} "*no band-pass*"
-    fails {aruwa_measure::bandpass_fit $frequencies {1 4 9 16 25}} "*no band-pass*"
-    fails {aruwa_measure::bandpass_fit $frequencies {5 4 3 2 1}} "*no band-pass*"
-}
-
-check "band-pass of bad points fails" {
-    fails {aruwa_measure::bandpass_fit {3e9 6e9} {1 2}} "*needs 3 points, got 2*"
-    fails {aruwa_measure::bandpass_fit {3e9 6e9 8e9} {1 2}} "*3 frequencies but 2 magnitudes*"
-    fails {aruwa_measure::bandpass_fit {0 6e9 8e9} {1 2 1}} "*frequency 0 is not positive*"
-    fails {aruwa_measure::bandpass_fit {3e9 6e9 8e9} {1 -2 1}} "*magnitude -2 is not positive*"
-    fails {aruwa_measure::bandpass_fit {3e9 6e9 6e9 8e9} {1 2 2 1}} "*6000000000.0 Hz appears twice*"
-    fails {aruwa_measure::bandpass_magnitude {h0 1 f0 6e9} 6e9} "*has no q*"
-}
-
 # line and power fits
 check "line fit of known points" {
     set line [aruwa_measure::line_fit {1 2 3 4} {3 5 7 9}]

@@ -1,0 +1,473 @@
+source [file join [file dirname [info script]] aruwa_bench.tcl]
+source [file join [file dirname [info script]] model_fit.tcl]
+
+namespace eval model {
+    variable tone 6e9
+    variable grid {ac lin 50 3.1e9 8e9}
+    variable grid_points {0 3.1e9 29 6e9 49 8e9}
+
+    # single tone: a small drive, then a large one in phase from 2 ns, on
+    # a 2 ps grid, and the follower's at four codes
+    variable large_dbm -25.0
+    variable small_ratio 0.1
+    variable small_window {1e-9 2e-9}
+    variable large_window {2.5e-9 3.5e-9}
+    variable tone_run {tran 2p 3.5n 0 2p}
+    variable compression_codes {0 5 10 15}
+
+    # two tones 100 MHz apart, read over one 20 ns beat after 10 ns
+    variable tones {5.95e9 6.05e9}
+    variable two_tone_dbm -30.0
+    variable two_tone_window {10e-9 30e-9}
+
+    variable source_ohm 50.0
+
+    variable sources {
+.param ac_source=1 ac_probe=0 tone_small=0 tone_large=0 tone_start=2n
+vsource ps ps_large dc 0 ac {ac_source} sin(0 {tone_small} 6e9 0 0)
+vsource_large ps_large 0 dc 0 sin(0 {tone_large} 6e9 {tone_start} 0)
+rsource ps p1 50 noisy=0
+cblock1 p1 pin 1n
+cblock2 rfout p2 1n
+rload p2 0 50 noisy=0
+}
+
+    variable two_tone_sources {
+.param tone_low=0 tone_high=0
+vsource ps ps_high dc 0 ac 1 sin(0 {tone_low} 5.95e9 0 0)
+vsource_high ps_high 0 dc 0 sin(0 {tone_high} 6.05e9 0 0)
+rsource ps p1 50 noisy=0
+cblock1 p1 pin 1n
+cblock2 rfout p2 1n
+rload p2 0 50 noisy=0
+}
+}
+
+proc model::amplitude {dbm} {
+    variable source_ohm
+    return [aruwa_measure::amplitude_of_dbm $dbm [expr {4.0 * $source_ohm}]]
+}
+
+proc model::complex_at {lines name} {
+    set values [aruwa_bench::values $lines [list ${name}_re ${name}_im]]
+    return [complex::make [dict get $values ${name}_re] [dict get $values ${name}_im]]
+}
+
+# lets that split complex vectors at the grid's points into printed scalars
+proc model::grid_prints {vectors} {
+    variable grid_points
+    set commands {}
+    set names {}
+    foreach {name expression} $vectors {
+        foreach {index frequency} $grid_points {
+            set point ${name}_[expr {round($frequency / 1e8)}]
+            lappend commands "let ${point}_re = real($expression)\[$index\]"
+            lappend commands "let ${point}_im = imag($expression)\[$index\]"
+            lappend names ${point}_re ${point}_im
+        }
+    }
+    lappend commands "print [join $names]"
+    return $commands
+}
+
+proc model::on_grid {lines name} {
+    variable grid_points
+    set values {}
+    foreach {index frequency} $grid_points {
+        lappend values [complex_at $lines ${name}_[expr {round($frequency / 1e8)}]]
+    }
+    return $values
+}
+
+proc model::grid_frequencies {} {
+    variable grid_points
+    set frequencies {}
+    foreach {index frequency} $grid_points {
+        lappend frequencies $frequency
+    }
+    return $frequencies
+}
+
+# a rerun at the conditions {temp vdd}, the search's or the corner's own,
+# with parameters given as name=value pairs
+proc model::conditions {session temp vdd parameters args} {
+    set commands [list "alterparam vdd=$vdd" "alterparam supply_start=$vdd"]
+    foreach parameter $parameters {
+        lappend commands "alterparam $parameter"
+    }
+    return [aruwa_ngspice::send $session {*}$commands reset "option temp=$temp" {*}$args]
+}
+
+# uniform record of one vector of a transient, read back from wrdata
+proc model::record {session vector path} {
+    aruwa_ngspice::send $session "linearize $vector" "set wr_singlescale" "set wr_vecnames" \
+        "wrdata $path $vector"
+    set data [aruwa_measure::read_wrdata $path [list $vector]]
+    return [list [dict get $data time] [dict get $data $vector]]
+}
+
+# fundamental of one window over the drive's amplitude in it
+proc model::window_gain {times values window drive} {
+    variable tone
+    lassign $window start stop
+    set fundamental [aruwa_measure::tone $times $values $tone $start $stop]
+    return [expr {[dict get $fundamental magnitude] / $drive}]
+}
+
+# stage: the whole amplifier on transistors, with a probe at z
+proc model::stage_deck {} {
+    variable sources
+    set edits {
+        aruwa {{^\.subckt aruwa rfin (.*)$} ".subckt aruwa rfin_pin \\1\nvsense_rfin rfin_pin rfin 0"}
+        aruwa_core {{^\.ends aruwa_core$} "iprobe_z vss z dc 0 ac {ac_probe}\n.ends aruwa_core"}
+    }
+    return [aruwa_bench::write_deck model_stage $sources $edits]
+}
+
+proc model::stage_small_signal {session temp vdd} {
+    variable grid
+    set driven [conditions $session $temp $vdd {ac_source=1 ac_probe=0} $grid {*}[grid_prints {
+            input v.xdut.vsense_rfin#branch
+            rfin v(rfin)
+            z v(xdut.xcore.z)
+        }]]
+    set probed [conditions $session $temp $vdd {ac_source=0 ac_probe=1} $grid {*}[grid_prints {zz v(xdut.xcore.z)}]]
+
+    set result [dict create frequencies [grid_frequencies]]
+    foreach input [on_grid $driven input] rfin [on_grid $driven rfin] z [on_grid $driven z] \
+            zz [on_grid $probed zz] {
+        dict lappend result admittance [complex::div $input $rfin]
+        dict lappend result fold [complex::div [complex::div $z $input] $zz]
+        dict lappend result z_per_source $z
+        dict lappend result input_per_source $input
+        dict lappend result zz $zz
+    }
+    return $result
+}
+
+# follower: the drawn follower with the DAC and the bias, z driven
+proc model::follower_deck {} {
+    set circuit [string map [list @core [file join $aruwa_bench::root spice aruwa_core.spice]] {
+.include @core
+.param ac_z=1 ac_out=0 tone_small=0 tone_large=0 tone_start=2n
+xwell rfout 0 aruwa_well_rfout
+xbuffer z rfout vfollower 0 aruwa_buffer
+vfollower vfollower 0 dc {vdd}
+xdac rfout iref trim3 trim2 trim1 trim0 vdd 0 aruwa_dac
+xbias vdd vg1 vg2 iref vdd 0 aruwa_bias
+vz z z_large dc 0 ac {ac_z} sin(0 {tone_small} 6e9 0 0)
+vz_large z_large 0 dc 0 sin(0 {tone_large} 6e9 {tone_start} 0)
+iprobe 0 rfout dc 0 ac {ac_out}
+cblock rfout port 1n
+rport port 0 50
+cmixer rfout 0 100f
+}]
+    return [aruwa_bench::block_deck model_follower {aruwa_dac aruwa_bias} $circuit]
+}
+
+proc model::follower_small_signal {session temp vdd} {
+    variable tone
+    set result [dict create]
+    foreach code $aruwa_bench::all_codes {
+        aruwa_ngspice::select $session $code
+        set driven [conditions $session $temp $vdd {ac_z=1 ac_out=0} \
+            op \
+            {let tail_ma = -1e3*i(vfollower)} \
+            {print tail_ma} \
+            "ac lin 1 $tone $tone" \
+            {let gain_re = real(v(rfout)/v(z))} \
+            {let gain_im = imag(v(rfout)/v(z))} \
+            {let input_re = real(-i(vz)/v(z))} \
+            {let input_im = imag(-i(vz)/v(z))} \
+            {print gain_re gain_im input_re input_im}]
+        set held [conditions $session $temp $vdd {ac_z=0 ac_out=1} \
+            "ac lin 1 $tone $tone" \
+            {let output_re = real(v(rfout))} \
+            {let output_im = imag(v(rfout))} \
+            {print output_re output_im}]
+
+        dict lappend result tail_ma [dict get [aruwa_bench::values $driven tail_ma] tail_ma]
+        dict lappend result gain [complex_at $driven gain]
+        dict lappend result fit [model_fit::follower $tone [complex_at $driven gain] \
+            [complex_at $driven input] [complex_at $held output]]
+    }
+    return $result
+}
+
+# compression of z at the trimmed code, as the gains of the small and
+# the large drive
+proc model::stage_compression {session code temp vdd} {
+    variable tone_run
+    variable large_dbm
+    variable small_ratio
+    variable small_window
+    variable large_window
+    set large [amplitude $large_dbm]
+    set small [expr {$large * $small_ratio}]
+    aruwa_ngspice::select $session $code
+    conditions $session $temp $vdd [list ac_source=1 ac_probe=0 tone_small=$small \
+        tone_large=[expr {$large - $small}]] {save v(xdut.xcore.z)} $tone_run
+    lassign [record $session v(xdut.xcore.z) [file join [aruwa_bench::corner DIR] stage_tone.txt]] times values
+    aruwa_ngspice::send $session {save all}
+    return [list [window_gain $times $values $small_window $small] [window_gain $times $values $large_window $large]]
+}
+
+# noise referred to the source at 6 GHz, as a density in V/sqrt(Hz); a
+# noise analysis of one point leaves its density as the current plot
+proc model::input_noise {session temp vdd parameters} {
+    variable tone
+    set lines [conditions $session $temp $vdd $parameters "noise v(p2) vsource lin 1 $tone $tone" \
+        {let input_noise = inoise_spectrum} {print input_noise}]
+    return [dict get [aruwa_bench::values $lines input_noise] input_noise]
+}
+
+proc model::noise_figure {density} {
+    variable source_ohm
+    set reference [expr {4.0 * 1.380649e-23 * 290.0 * $source_ohm}]
+    return [expr {10.0 * log10(1.0 + $density * $density / $reference)}]
+}
+
+# the follower's compression, driven at z as the stage drives it at the
+# large tone
+proc model::follower_compression {session drive temp vdd} {
+    variable tone_run
+    variable compression_codes
+    variable small_ratio
+    variable small_window
+    variable large_window
+    set small [expr {$drive * $small_ratio}]
+    set ratios {}
+    foreach code $compression_codes {
+        aruwa_ngspice::select $session $code
+        conditions $session $temp $vdd [list ac_z=1 ac_out=0 tone_small=$small \
+            tone_large=[expr {$drive - $small}]] {save v(rfout)} $tone_run
+        lassign [record $session v(rfout) [file join [aruwa_bench::corner DIR] follower_tone.txt]] times values
+        aruwa_ngspice::send $session {save all}
+        set small_gain [window_gain $times $values $small_window $small]
+        set large_gain [window_gain $times $values $large_window $drive]
+        lappend ratios [expr {$large_gain / $small_gain - 1.0}]
+    }
+    return $ratios
+}
+
+# two tones into the model, as the output's lines and its iip3
+proc model::two_tone {session code temp vdd} {
+    variable tones
+    variable two_tone_dbm
+    variable two_tone_window
+    set amplitude [amplitude $two_tone_dbm]
+    aruwa_ngspice::select $session $code
+    conditions $session $temp $vdd [list tone_low=$amplitude tone_high=$amplitude] {save v(p2)} {tran 1p 30n 0 1p}
+    lassign [record $session v(p2) [file join [aruwa_bench::corner DIR] two_tone.txt]] times values
+    aruwa_ngspice::send $session {save all}
+    lassign $two_tone_window start stop
+    lassign $tones low high
+    return [list $times $values [aruwa_measure::two_tone $times $values $low $high $two_tone_dbm $start $stop]]
+}
+
+# parameters of the model at one set of conditions from the two blocks
+proc model::parameters {stage follower} {
+    variable tone
+    set codes $aruwa_bench::all_codes
+    set base [model_fit::dac_base $codes [dict get $follower tail_ma]]
+
+    set parameters [dict create dac_base $base]
+    foreach {name law} {gm gm go go} {
+        set values [lmap fit [dict get $follower fit] {dict get $fit $name}]
+        set fitted [model_fit::law $base $codes $values]
+        dict set parameters ${law}8 [dict get $fitted at8]
+        dict set parameters ${law}_exp [dict get $fitted exponent]
+    }
+    foreach name {cgs cgd co} {
+        set values [lmap fit [dict get $follower fit] {dict get $fit $name}]
+        dict set parameters $name [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    }
+
+    set input [model_fit::input_admittance [dict get $stage frequencies] [dict get $stage admittance] $tone]
+    set parameters [dict merge $parameters $input]
+
+    set magnitudes [lmap fold [dict get $stage fold] {complex::abs $fold}]
+    set parameters [dict merge $parameters [model_fit::fold [dict get $stage frequencies] $magnitudes $tone]]
+    dict set parameters rs $model_fit::state_ohm
+
+    # z less the model's own follower at code 8, the code of the stage's deck
+    set index [lsearch -real -exact [dict get $stage frequencies] $tone]
+    set zz [lindex [dict get $stage zz] $index]
+    set response [model_fit::follower_response $tone [dict get $parameters gm8] [dict get $parameters go8] \
+        [dict get $parameters cgs] [dict get $parameters cgd] [dict get $parameters co]]
+    set own [complex::sub [complex::div {1.0 0.0} $zz] [dict get $response input]]
+    dict set parameters gz [lindex $own 0]
+    dict set parameters cz [expr {[lindex $own 1] / [model_fit::omega $tone]}]
+    return $parameters
+}
+
+# the model in the fixture in place of the macro
+proc model::model_deck {name parameters ports} {
+    set card ".model aruwa_model aruwa_lna"
+    dict for {key value} $parameters {
+        if {$key eq "in_noise"} {
+            append card " in_noise={model_in_noise}"
+        } else {
+            append card [format " %s=%.9g" $key $value]
+        }
+    }
+    set path [file join [aruwa_bench::corner DIR] $name.cir]
+    set channel [open $path w]
+    puts $channel "aruwa $name bench"
+    puts $channel ".include [aruwa_bench::corner HEADER]"
+    puts $channel ".include [file join $aruwa_bench::root spice surroundings.spice]"
+    if {[dict exists $parameters in_noise]} {
+        puts $channel [format ".param model_in_noise=%.9g" [dict get $parameters in_noise]]
+    }
+    puts $channel ".subckt aruwa rfin rfout trim3 trim2 trim1 trim0 vdd vss"
+    puts $channel "naruwa rfin rfout trim3 trim2 trim1 trim0 vdd vss aruwa_model"
+    puts $channel $card
+    puts $channel ".ends aruwa"
+    puts $channel ".include [file join $aruwa_bench::root benches fixture.spice]"
+    puts $channel $ports
+    puts $channel ".end"
+    close $channel
+    return $path
+}
+
+proc model::gains {session codes temp vdd} {
+    set gains {}
+    foreach code $codes {
+        aruwa_ngspice::select $session $code
+        set lines [conditions $session $temp $vdd {} {sp lin 1 6e9 6e9} {let gain6_db = db(S_2_1)} {print gain6_db}]
+        lappend gains [dict get [aruwa_bench::values $lines gain6_db] gain6_db]
+    }
+    return $gains
+}
+
+proc model::stamp {what} {
+    puts "[clock format [clock seconds] -format %T] $what"
+}
+
+aruwa_bench::run {
+    model::stamp start
+    set temp [aruwa_bench::corner TEMP]
+    set vdd [aruwa_bench::corner VDD]
+    set seed [aruwa_bench::seed]
+    set directory [aruwa_bench::corner DIR]
+    set same [expr {$temp == 27 && $vdd == 1.2}]
+
+    # blocks at the search's conditions and at the corner's own
+    set stage_session [aruwa_ngspice::start [model::stage_deck] -seed $seed -measure {echo unused}]
+    set follower_session [aruwa_ngspice::start [model::follower_deck] -seed $seed -measure {echo unused}]
+    foreach {label block_temp block_vdd} [list search 27 1.2 corner $temp $vdd] {
+        if {$label eq "corner" && $same} {
+            set stage(corner) $stage(search)
+            set follower(corner) $follower(search)
+            break
+        }
+        set stage($label) [model::stage_small_signal $stage_session $block_temp $block_vdd]
+        set follower($label) [model::follower_small_signal $follower_session $block_temp $block_vdd]
+    }
+    foreach label {search corner} {
+        set parameters($label) [model::parameters $stage($label) $follower($label)]
+    }
+
+    model::stamp {trim search on the model}
+    # trim search on the model
+    set search_deck [model::model_deck model_search $parameters(search) $aruwa_bench::sparam_ports]
+    set model_session [aruwa_ngspice::start $search_deck -seed $seed -measure $aruwa_bench::gain6_sparam]
+    aruwa_ngspice::send $model_session {alterparam vdd=1.2}
+    set result [aruwa_trim::search [list aruwa_ngspice::reading $model_session] 10.0]
+    aruwa_ngspice::stop $model_session
+    set code [dict get $result code]
+
+    model::stamp {cubic terms at the corner}
+    # cubic terms at the corner's own conditions from single tones
+    set large [model::amplitude $model::large_dbm]
+    set index [lsearch -real -exact [dict get $stage(corner) frequencies] $model::tone]
+    set z_drive [expr {$large * [complex::abs [lindex [dict get $stage(corner) z_per_source] $index]]}]
+    set input_current [expr {$large * [complex::abs [lindex [dict get $stage(corner) input_per_source] $index]]}]
+    lassign [model::stage_compression $stage_session $code $temp $vdd] small_gain large_gain
+    set fold_share [expr {[model_fit::fold_at $parameters(corner) $model::tone] / [dict get $parameters(corner) h0]}]
+    dict set parameters(corner) k3 [aruwa_measure::cubic_from_compression $small_gain $large_gain \
+        [expr {$input_current * $fold_share}]]
+    aruwa_bench::figure stage_compression_db [expr {20.0 * log10($large_gain / $small_gain)}]
+
+    model::stamp {set ratios [model::follower_co}
+    set ratios [model::follower_compression $follower_session $z_drive $temp $vdd]
+    set cubics {}
+    foreach ratio $ratios code_here $model::compression_codes {
+        set fit [lindex [dict get $follower(corner) fit] $code_here]
+        set gain [lindex [dict get $follower(corner) gain] $code_here]
+        lappend cubics [model_fit::follower_cubic $model::tone $ratio $z_drive [dict get $fit gm] \
+            [dict get $fit cgs] $gain]
+    }
+    puts "follower compression by code: $ratios"
+    puts "follower cubic by code: $cubics"
+    set law [model_fit::law [dict get $parameters(corner) dac_base] $model::compression_codes $cubics]
+    dict set parameters(corner) gm3_8 [dict get $law at8]
+    dict set parameters(corner) gm3_exp [dict get $law exponent]
+
+    model::stamp {input noise of the transistors}
+    # input noise of the transistors at the trimmed code
+    aruwa_ngspice::select $stage_session $code
+    set transistor_noise [model::input_noise $stage_session $temp $vdd {ac_source=1 ac_probe=0}]
+
+    # the model's input noise from its density with the source off and at
+    # a unit density, because the bond wire's resistor adds its own
+    set unit 1e-11
+    dict set parameters(corner) in_noise 0
+    set model_deck [model::model_deck model_noise $parameters(corner) $model::two_tone_sources]
+    set model_session [aruwa_ngspice::start $model_deck -seed $seed -measure {echo unused}]
+    aruwa_ngspice::select $model_session $code
+    set quiet [model::input_noise $model_session $temp $vdd {model_in_noise=0}]
+    set noisy [model::input_noise $model_session $temp $vdd "model_in_noise=$unit"]
+    aruwa_ngspice::stop $model_session
+    set excess [expr {$transistor_noise ** 2 - $quiet ** 2}]
+    if {$excess <= 0 || $noisy <= $quiet} {
+        error "the model cannot carry the input noise: transistors $transistor_noise, model $quiet and $noisy V/sqrt(Hz)"
+    }
+    dict set parameters(corner) in_noise [expr {$unit * sqrt($excess / ($noisy ** 2 - $quiet ** 2))}]
+
+    foreach name [lsort [dict keys $parameters(corner)]] {
+        aruwa_bench::figure param_$name [dict get $parameters(corner) $name]
+    }
+    aruwa_bench::figure code [dict get $result code]
+    aruwa_bench::figure nf6_transistors_db [model::noise_figure $transistor_noise]
+
+    model::stamp {noise and two tones on the mod}
+    # noise and two tones on the model
+    set model_deck [model::model_deck model_two_tone $parameters(corner) $model::two_tone_sources]
+    set model_session [aruwa_ngspice::start $model_deck -seed $seed -measure {echo unused}]
+    aruwa_ngspice::select $model_session $code
+    aruwa_bench::figure nf6_model_db [model::noise_figure [model::input_noise $model_session $temp $vdd {}]]
+    lassign [model::two_tone $model_session $code $temp $vdd] times values trimmed
+    lassign [model::two_tone $model_session 0 $temp $vdd] - - lowest
+    aruwa_ngspice::stop $model_session
+    aruwa_bench::figure iip3_dbm [dict get $trimmed iip3_dbm]
+    aruwa_bench::figure iip3_code0_dbm [dict get $lowest iip3_dbm]
+
+    model::stamp {model against transistors}
+    # model against transistors at the corner's own conditions
+    set model_deck [model::model_deck model_corner $parameters(corner) $aruwa_bench::sparam_ports]
+    set model_session [aruwa_ngspice::start $model_deck -seed $seed -measure {echo unused}]
+    set model_gains [model::gains $model_session $aruwa_bench::all_codes $temp $vdd]
+    aruwa_ngspice::stop $model_session
+
+    model::stamp {set transistor_deck}
+    set transistor_deck [aruwa_bench::write_deck model_transistors $aruwa_bench::sparam_ports]
+    set transistor_session [aruwa_ngspice::start $transistor_deck -seed $seed -measure {echo unused}]
+    set transistor_gains [model::gains $transistor_session $aruwa_bench::all_codes $temp $vdd]
+    aruwa_ngspice::stop $transistor_session
+
+    set worst -1
+    foreach code_here $aruwa_bench::all_codes model_gain $model_gains transistor_gain $transistor_gains {
+        set error [expr {$model_gain - $transistor_gain}]
+        puts [format "code %2d: model %.3f dB, transistors %.3f dB, error %+.3f dB" $code_here $model_gain $transistor_gain $error]
+        if {abs($error) > $worst} {
+            set worst [expr {abs($error)}]
+            set worst_code $code_here
+        }
+    }
+    aruwa_bench::figure gain6_error_db $worst
+    aruwa_bench::figure gain6_error_code $worst_code
+
+    aruwa_ngspice::stop $stage_session
+    aruwa_ngspice::stop $follower_session
+}
