@@ -65,7 +65,7 @@ CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs ss_hot_bcs
 
 # shortest benches at the crossings of the ranges, outside CI; every case
 # runs, and the target fails at the end if any row missed
-crossings: netlists
+crossings: netlists layout
 	@status=0; \
 	for corner in $(CROSSINGS); do \
 	    for bench in function startup headroom; do \
@@ -74,6 +74,11 @@ crossings: netlists
 	done; \
 	for corner in sf fs; do signoff sim tools/crossings.toml trim --corner $$corner || status=1; done; \
 	for corner in sf_cold fs_cold; do signoff sim tools/crossings.toml headroom --corner $$corner || status=1; done; \
+	for corner in $(CROSSINGS) sf fs; do \
+	    signoff sim tools/crossings_stage.toml stage --corner $$corner || status=1; \
+	    signoff sim tools/crossings_buffer.toml follower --corner $$corner || status=1; \
+	    signoff sim tools/crossings_dac.toml dac --corner $$corner || status=1; \
+	done; \
 	exit $$status
 
 s11-single-wire: netlists

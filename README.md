@@ -143,7 +143,8 @@ of this case, and S21 at least 8.29 dB.
 ## Crossings
 
 `make crossings` runs the shortest benches outside CI, from the extracted cells, at the crossings of the
-ranges (corners in `tools/crossings.toml`). Misses stand in `signoff/pending`. Figures from the last run:
+ranges. The corners are in `tools/crossing_corners.toml`, which `tools/crossings.toml` adds to
+`signoff/aruwa.toml`. Misses stand in `signoff/pending`. Figures from the last run:
 
 | crossing | gain at 6 GHz, code 8 | I1, I2 | settling | least margin over saturation |
 |---|---|---|---|---|
@@ -164,6 +165,30 @@ The trimmed gain holds 9 to 11 dB at the skewed corners, and their steps stay un
 the ten mismatch samples at fs reads 0.350 dB. Their reach misses as at tt. At ff, 125 C and 1.08 V with
 best-case rppd the constant-gm currents are highest and the rppd lowest, which puts z, at I2 RL, too close
 to y for M2. At ss, 125 C and 1.08 V with best-case rppd the vg2 sink MNS leaves saturation at every code.
+
+The target also runs the three block benches at these crossings and at sf and fs, each on a configuration
+that includes its cell's own and `tools/crossing_corners.toml` (`tools/crossings_stage.toml`,
+`tools/crossings_buffer.toml` and `tools/crossings_dac.toml`). The figures below are from `signoff sim
+tools/crossings_CELL.toml BENCH --corner CORNER` (signoff 1.6c), run once for each bench and corner as
+`make crossings` runs them. The follower's row is read at 27 C and 1.2 V with the corner's process and
+passives, so its figures at ss_bcs and ss_hot_bcs are the same, and those at ss_cold and ff_hot_low equal
+ss and ff in Block benches below.
+
+| crossing | stage S11, 3.1 to 8 GHz | stage transimpedance at 6 GHz | I1, I2 | follower gain, codes 0 and 15 | follower span | DAC current, codes 0 and 15 | DAC least step |
+|---|---|---|---|---|---|---|---|
+| ss_cold (ss, 1.08 V, -40 C, worst-case passives) | -9.36 dB | 50.46 dB ohm | 4.81, 0.69 mA | -8.12, -6.14 dB | 1.98 dB, open | 1.80, 4.80 mA | 200 uA |
+| ff_hot_low (ff, 1.08 V, 125 C, best-case passives) | -9.52 dB | 49.01 dB ohm | 7.39, 1.12 mA | -7.04, -5.39 dB | 1.65 dB, open | 3.00, 8.01 mA | 332 uA |
+| ss_bcs (ss, 1.2 V, 27 C, best-case passives) | -9.37 dB | 50.42 dB ohm | 5.29, 0.90 mA | -7.57, -5.93 dB | 1.64 dB, open | 2.03, 5.42 mA | 226 uA |
+| ff_wcs (ff, 1.2 V, 27 C, worst-case passives) | -9.38 dB | 50.44 dB ohm | 4.94, 0.91 mA | -7.53, -5.59 dB | 1.94 dB, open | 1.76, 4.70 mA | 196 uA |
+| ss_hot_bcs (ss, 1.08 V, 125 C, best-case passives) | -10.25 dB | 49.56 dB ohm | 6.68, 0.99 mA | -7.57, -5.93 dB | 1.64 dB, open | 2.70, 7.19 mA | 300 uA |
+| sf (27 C, 1.2 V) | -9.44 dB | 50.58 dB ohm | 5.08, 0.92 mA | -7.66, -5.84 dB | 1.81 dB, open | 1.86, 4.97 mA | 207 uA |
+| fs (27 C, 1.2 V) | -9.34 dB | 50.34 dB ohm | 5.09, 0.88 mA | -7.51, -5.64 dB | 1.87 dB, open | 1.88, 5.01 mA | 209 uA |
+
+The stage's S11 and the DAC's monotonic steps hold at every crossing. The follower's span misses 2 dB at
+every crossing, as it does at the locked corners, and stands in `signoff/pending` as crossing_follower_span.
+It is least with best-case rppd (1.64 dB at ss, 1.65 dB at ff), which raises the reference's current. At
+ss_bcs the DAC sinks 2.03 mA at code 0, against 1.87 mA at tt. With worst-case rppd the span is 1.94 to
+1.98 dB.
 
 ## Block benches
 
@@ -391,7 +416,7 @@ not built yet.
 | `make check` | the test command: the trim, bench measurement and rule script tests, the layouts with their Magic DRC and rule script, then `signoff run` on every configuration in `signoff/` |
 | `make s11-single-wire` | S11 with one 1 nH bond wire in place of the double bond, at tt |
 | `make technique` | S21 with and without the Le-Ce band-pass section, at tt, on the schematic |
-| `make crossings` | the function, start-up and headroom benches at the crossings of the corners, the trim bench at sf and fs and the headroom bench at sf and fs cold, outside CI |
+| `make crossings` | the function, start-up and headroom benches and the three block benches at the crossings of the corners, the trim and block benches at sf and fs and the headroom bench at sf and fs cold, outside CI |
 
 `.ci/run` installs the Debian packages that the checks use and calls `make check`.
 
@@ -405,6 +430,6 @@ not built yet.
 | `trim/` | the production trim procedure and its ngspice reader |
 | `tests/` | tests of the trim procedure, of the benches' measurements and of the layout rule script, their cases in `tests/cases/` and the planted faults in `tests/faults/` |
 | `layout/` | the Magic scripts of the drawn cells |
-| `tools/` | the schematic generators of the DAC (with its sizes) and the bias and their shared writer, the crossing corners, Magic's DRC run, the EXTBlock fix-up of the GDS, the layout rule script and the layout picture writer |
+| `tools/` | the schematic generators of the DAC (with its sizes) and the bias and their shared writer, the crossing corners and the configurations that run the benches at them, Magic's DRC run, the EXTBlock fix-up of the GDS, the layout rule script and the layout picture writer |
 | `signoff/` | the locked limits and corners, the configuration and the pending list |
 | `doc/` | the design review, the notes on design failures (indexed in `doc/notes/README.md`) and the layout pictures |
