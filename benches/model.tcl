@@ -456,17 +456,12 @@ aruwa_bench::run {
     set transistor_gains [model::gains $transistor_session $aruwa_bench::all_codes $temp $vdd]
     aruwa_ngspice::stop $transistor_session
 
-    set worst -1
     foreach code_here $aruwa_bench::all_codes model_gain $model_gains transistor_gain $transistor_gains {
-        set error [expr {$model_gain - $transistor_gain}]
-        puts [format "code %2d: model %.3f dB, transistors %.3f dB, error %+.3f dB" $code_here $model_gain $transistor_gain $error]
-        if {abs($error) > $worst} {
-            set worst [expr {abs($error)}]
-            set worst_code $code_here
-        }
+        puts [format "code %2d: model %.3f dB, transistors %.3f dB" $code_here $model_gain $transistor_gain]
     }
-    aruwa_bench::figure gain6_error_db $worst
-    aruwa_bench::figure gain6_error_code $worst_code
+    set worst [model_fit::worst_error $aruwa_bench::all_codes $model_gains $transistor_gains]
+    aruwa_bench::figure gain6_error_db [dict get $worst error]
+    aruwa_bench::figure gain6_error_code [dict get $worst code]
 
     aruwa_ngspice::stop $stage_session
     aruwa_ngspice::stop $follower_session

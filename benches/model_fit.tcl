@@ -156,7 +156,7 @@ proc model_fit::fold {frequencies magnitudes reference} {
         set a [expr {$y_ref - $c}]
     }
     if {$c <= 0} {
-        error "fold gain does not rise from the band's low end (c = $c)"
+        error "fold gain is no tank's: it does not fall towards the band's low end (c = $c)"
     }
     set peak [expr {$a + 2.0 * sqrt($b * $c)}]
     if {$peak <= 0} {
@@ -252,7 +252,7 @@ proc model_fit::dac_base {codes currents} {
 
 proc model_fit::tail {base code} {
     variable reference_code
-    set tail [expr {($base + $code) / ($base + $reference_code)}]
+    set tail [expr {(double($base) + $code) / ($base + $reference_code)}]
     if {$tail <= 0} {
         error "tail of code $code is not positive with base $base"
     }
@@ -277,4 +277,26 @@ proc model_fit::law {base codes values} {
 
 proc model_fit::law_at {law base code} {
     return [expr {[dict get $law at8] * pow([tail $base $code], [dict get $law exponent])}]
+}
+
+# largest difference of two gain lists over their codes, with its code;
+# the lower code wins a tie
+proc model_fit::worst_error {codes model transistors} {
+    if {[llength $codes] == 0 || [llength $codes] != [llength $model] || [llength $codes] != [llength $transistors]} {
+        error "gain lists of [llength $model] and [llength $transistors] values for [llength $codes] codes"
+    }
+    set worst ""
+    foreach code $codes model_gain $model transistor_gain $transistors {
+        foreach value [list $model_gain $transistor_gain] {
+            if {![aruwa_trim::is_number $value]} {
+                error "gain '$value' at code $code is not a number"
+            }
+        }
+        set error [expr {abs($model_gain - $transistor_gain)}]
+        if {$worst eq "" || $error > $worst || ($error == $worst && $code < $worst_code)} {
+            set worst $error
+            set worst_code $code
+        }
+    }
+    return [dict create error $worst code $worst_code]
 }

@@ -303,4 +303,124 @@ check "fits of one point, equal x or a non-positive value fail" {
     fails {aruwa_measure::power_fit {1 2 3} {1 -2 3}} "*y -2 is not positive*"
 }
 
+# model fits
+check "model fit library loads" {
+    source [file join $root benches model_fit.tcl]
+}
+
+check "input admittance of a known g, c and l, in any order" {
+    set known {gin 0.025 cin 30e-15 lin 4.5e-9}
+    set frequencies {8e9 3.1e9 6e9}
+    set admittances [lmap frequency $frequencies {model_fit::input_admittance_at $known $frequency}]
+    set fit [model_fit::input_admittance $frequencies $admittances 6e9]
+    foreach key {gin cin lin} {
+        expect {[near_ratio [dict get $fit $key] [dict get $known $key] 1e-9]} "$key [dict get $fit $key]"
+    }
+    fails {model_fit::input_admittance {3.1e9 8e9} [lrange $admittances 0 1] 6e9} "*no admittance at the reference*"
+    fails {model_fit::input_admittance $frequencies [lmap frequency $frequencies {list 0.02 0.01}] 6e9} "*no inductive part*"
+    fails {model_fit::input_admittance $frequencies [list {0.02 x} {0.02 0} {0.02 0}] 6e9} "*"
+}
+
+check "fold of a known tank, and of a tank with no capacitance" {
+    foreach known {{h0 1.7 cfold 0.2e-12 lfold 3e-9} {h0 1.9 cfold 0 lfold 1.2e-9}} {
+        foreach frequencies {{3.1e9 6e9 8e9} {8e9 4.5e9 6e9 3.1e9}} {
+            set magnitudes [lmap frequency $frequencies {model_fit::fold_at $known $frequency}]
+            set fit [model_fit::fold $frequencies $magnitudes 6e9]
+            foreach key {h0 lfold} {
+                expect {[near_ratio [dict get $fit $key] [dict get $known $key] 1e-6]} "$key [dict get $fit $key] of $known"
+            }
+            expect {[near [dict get $fit cfold] [dict get $known cfold] 1e-18]} "cfold [dict get $fit cfold] of $known"
+        }
+    }
+}
+
+check "fold with a dip, or of bad points, fails" {
+    fails {model_fit::fold {3.1e9 6e9 8e9} {2 1 2} 6e9} "*no tank*"
+    fails {model_fit::fold {3.1e9 6e9} {1 2} 6e9} "*three or more*"
+    fails {model_fit::fold {3.1e9 6e9 8e9} {1 2} 6e9} "*three or more*"
+    fails {model_fit::fold {3.1e9 5e9 8e9} {1 2 3} 6e9} "*no fold reading at the reference*"
+    fails {model_fit::fold {3.1e9 6e9 6e9} {1 2 2} 6e9} "*frequency twice*"
+    fails {model_fit::fold {3.1e9 6e9 8e9} {1 -2 3} 6e9} "*magnitude '-2'*not a positive number*"
+    fails {model_fit::fold {3.1e9 6e9 8e9} {1 two 3} 6e9} "*magnitude 'two'*"
+}
+
+check "follower of known elements from its three readings" {
+    set known {gm 0.03 go 0.006 cgs 60e-15 cgd 40e-15 co 350e-15}
+    set frequency 6e9
+    set w [model_fit::omega $frequency]
+    set response [model_fit::follower_response $frequency {*}[dict values $known]]
+    set output [list [expr {[dict get $known gm] + [dict get $known go]}] \
+        [expr {$w * ([dict get $known cgs] + [dict get $known co])}]]
+    set impedance [complex::div {1.0 0.0} [complex::add $output [model_fit::load_admittance $frequency]]]
+    set fit [model_fit::follower $frequency [dict get $response gain] [dict get $response input] $impedance]
+    foreach key {gm go cgs cgd co} {
+        expect {[near_ratio [dict get $fit $key] [dict get $known $key] 1e-9]} "$key [dict get $fit $key]"
+    }
+    fails {model_fit::follower $frequency {0 0} [dict get $response input] $impedance} "*not positive*"
+}
+
+# memoryless follower into a resistive load, solved by Newton at each sample
+proc follower_output {gm gm3 conductance vz} {
+    set vo [expr {$gm * $vz / ($gm + $conductance)}]
+    for {set step 0} {$step < 50} {incr step} {
+        set vgs [expr {$vz - $vo}]
+        set residual [expr {$gm * $vgs + $gm3 * $vgs ** 3 - $conductance * $vo}]
+        set slope [expr {-$gm - 3 * $gm3 * $vgs ** 2 - $conductance}]
+        set vo [expr {$vo - $residual / $slope}]
+    }
+    return $vo
+}
+
+check "follower cubic recovered from a simulated compression, of either sign" {
+    set saved [list $model_fit::mixer_farad $model_fit::block_farad]
+    set model_fit::mixer_farad 0.0
+    set model_fit::block_farad 1.0
+    set frequency 6e9
+    set gm 0.03
+    set conductance [lindex [model_fit::load_admittance $frequency] 0]
+    set gain [list [expr {$gm / ($gm + $conductance)}] 0.0]
+    foreach gm3 {-0.08 0.08 -0.16} {
+        set gains {}
+        foreach drive {0.005 0.05} {
+            lassign [record 0.0 [expr {1.0 / ($frequency * 64)}] 640 [list apply {{gm gm3 conductance drive frequency time} {
+                follower_output $gm $gm3 $conductance [expr {$drive * cos(6.283185307179586 * $frequency * $time)}]
+            }} $gm $gm3 $conductance $drive $frequency]] times values
+            lappend gains [expr {[dict get [aruwa_measure::tone $times $values $frequency] magnitude] / $drive}]
+        }
+        set ratio [expr {[lindex $gains 1] / [lindex $gains 0] - 1}]
+        set fit [model_fit::follower_cubic $frequency $ratio 0.05 $gm 0.0 $gain]
+        expect {[near_ratio $fit $gm3 0.02]} "gm3 $fit, wanted $gm3"
+    }
+    lassign $saved model_fit::mixer_farad model_fit::block_farad
+}
+
+check "tail law of the DAC, and a power law over codes in any order" {
+    set codes {0 3 8 15}
+    set base [model_fit::dac_base $codes [lmap code $codes {expr {0.2 * (9 + $code)}}]]
+    expect {[near $base 9 1e-9]} "base $base"
+    fails {model_fit::dac_base $codes [lmap code $codes {expr {2.0 - 0.1 * $code}}]} "*does not rise*"
+    foreach order [list $codes [lreverse $codes]] {
+        set values [lmap code $order {expr {-0.05 * pow((9.0 + $code) / 17.0, 0.6)}}]
+        set law [model_fit::law 9 $order $values]
+        expect {[near [dict get $law at8] -0.05 1e-12] && [near [dict get $law exponent] 0.6 1e-9]} "law $law"
+        expect {[near [model_fit::law_at $law 9 15] [lindex $values [lsearch $order 15]] 1e-12]} "law at code 15"
+    }
+    fails {model_fit::law 9 {0 8 15} {0.01 -0.02 0.03}} "*change sign*"
+    fails {model_fit::tail -12 15} "*not positive*"
+}
+
+check "worst gain error over codes given in both orders" {
+    set codes {0 1 2 3}
+    set model {8.0 8.5 9.1 9.4}
+    set transistors {8.1 8.5 8.8 9.7}
+    foreach order {{0 1 2 3} {3 2 1 0}} {
+        set worst [model_fit::worst_error [lmap index $order {lindex $codes $index}] \
+            [lmap index $order {lindex $model $index}] [lmap index $order {lindex $transistors $index}]]
+        expect {[dict get $worst code] == 2 && [near [dict get $worst error] 0.3 1e-9]} "worst $worst in order $order"
+    }
+    fails {model_fit::worst_error {0 1} {8.0} {8.0 8.1}} "*gain lists*"
+    fails {model_fit::worst_error {0 1} {8.0 nan} {8.0 8.1}} "*not a number*"
+    fails {model_fit::worst_error {} {} {}} "*gain lists*"
+}
+
 summary
