@@ -265,6 +265,24 @@ proc model::two_tone {session code temp vdd} {
     return [list $times $values [aruwa_measure::two_tone $times $values $low $high $two_tone_dbm $start $stop]]
 }
 
+# the output's lines around the two tones into 50 ohm, up to the
+# seventh order's, for the datasheet
+proc model::write_lines {times values path} {
+    variable two_tone_window
+    lassign $two_tone_window start stop
+    set frequencies {}
+    for {set line 0} {$line < 8} {incr line} {
+        lappend frequencies [expr {5.65e9 + 1e8 * $line}]
+    }
+    set amplitudes [aruwa_measure::tones $times $values $frequencies $start $stop]
+    set channel [open $path w]
+    puts $channel "frequency_hz output_dbm"
+    foreach frequency $frequencies amplitude $amplitudes {
+        puts $channel [format "%.6g %.4f" $frequency [aruwa_measure::dbm $amplitude 50.0]]
+    }
+    close $channel
+}
+
 # parameters of the model at one set of conditions from the two blocks
 proc model::parameters {stage follower} {
     variable tone
@@ -340,6 +358,7 @@ proc model::gains {session codes temp vdd} {
     return $gains
 }
 
+# the time of each step in the log, since the steps differ by corner
 proc model::stamp {what} {
     puts "[clock format [clock seconds] -format %T] $what"
 }
@@ -368,8 +387,8 @@ aruwa_bench::run {
         set parameters($label) [model::parameters $stage($label) $follower($label)]
     }
 
-    model::stamp {trim search on the model}
     # trim search on the model
+    model::stamp {trim search}
     set search_deck [model::model_deck model_search $parameters(search) $aruwa_bench::sparam_ports]
     set model_session [aruwa_ngspice::start $search_deck -seed $seed -measure $aruwa_bench::gain6_sparam]
     aruwa_ngspice::send $model_session {alterparam vdd=1.2}
@@ -377,8 +396,8 @@ aruwa_bench::run {
     aruwa_ngspice::stop $model_session
     set code [dict get $result code]
 
-    model::stamp {cubic terms at the corner}
     # cubic terms at the corner's own conditions from single tones
+    model::stamp {stage tone}
     set large [model::amplitude $model::large_dbm]
     set index [lsearch -real -exact [dict get $stage(corner) frequencies] $model::tone]
     set z_drive [expr {$large * [complex::abs [lindex [dict get $stage(corner) z_per_source] $index]]}]
@@ -389,7 +408,7 @@ aruwa_bench::run {
         [expr {$input_current * $fold_share}]]
     aruwa_bench::figure stage_compression_db [expr {20.0 * log10($large_gain / $small_gain)}]
 
-    model::stamp {set ratios [model::follower_co}
+    model::stamp {follower tones}
     set ratios [model::follower_compression $follower_session $z_drive $temp $vdd]
     set cubics {}
     foreach ratio $ratios code_here $model::compression_codes {
@@ -404,8 +423,8 @@ aruwa_bench::run {
     dict set parameters(corner) gm3_8 [dict get $law at8]
     dict set parameters(corner) gm3_exp [dict get $law exponent]
 
-    model::stamp {input noise of the transistors}
     # input noise of the transistors at the trimmed code
+    model::stamp {noise}
     aruwa_ngspice::select $stage_session $code
     set transistor_noise [model::input_noise $stage_session $temp $vdd {ac_source=1 ac_probe=0}]
 
@@ -431,26 +450,27 @@ aruwa_bench::run {
     aruwa_bench::figure code [dict get $result code]
     aruwa_bench::figure nf6_transistors_db [model::noise_figure $transistor_noise]
 
-    model::stamp {noise and two tones on the mod}
-    # noise and two tones on the model
+    # noise figure and two tones on the model
+    model::stamp {two tones}
     set model_deck [model::model_deck model_two_tone $parameters(corner) $model::two_tone_sources]
     set model_session [aruwa_ngspice::start $model_deck -seed $seed -measure {echo unused}]
     aruwa_ngspice::select $model_session $code
     aruwa_bench::figure nf6_model_db [model::noise_figure [model::input_noise $model_session $temp $vdd {}]]
     lassign [model::two_tone $model_session $code $temp $vdd] times values trimmed
+    model::write_lines $times $values [file join $directory model_two_tone.dat]
     lassign [model::two_tone $model_session 0 $temp $vdd] - - lowest
     aruwa_ngspice::stop $model_session
     aruwa_bench::figure iip3_dbm [dict get $trimmed iip3_dbm]
     aruwa_bench::figure iip3_code0_dbm [dict get $lowest iip3_dbm]
 
-    model::stamp {model against transistors}
     # model against transistors at the corner's own conditions
+    model::stamp {gains of the model}
     set model_deck [model::model_deck model_corner $parameters(corner) $aruwa_bench::sparam_ports]
     set model_session [aruwa_ngspice::start $model_deck -seed $seed -measure {echo unused}]
     set model_gains [model::gains $model_session $aruwa_bench::all_codes $temp $vdd]
     aruwa_ngspice::stop $model_session
 
-    model::stamp {set transistor_deck}
+    model::stamp {gains of the transistors}
     set transistor_deck [aruwa_bench::write_deck model_transistors $aruwa_bench::sparam_ports]
     set transistor_session [aruwa_ngspice::start $transistor_deck -seed $seed -measure {echo unused}]
     set transistor_gains [model::gains $transistor_session $aruwa_bench::all_codes $temp $vdd]

@@ -12,6 +12,8 @@ first circuit end with what the repaired design does instead.
 | [trim-reach.md](trim-reach.md) | trim_code, trim_reach, trim_steps, aruwa_dac |
 | [follower-span.md](follower-span.md) | follower_span, the follower's block bench |
 | [isolated-follower.md](isolated-follower.md) | aruwa_buffer's isolated p-well, the wells' junctions in aruwa_core |
+| [model-fold-shape.md](model-fold-shape.md) | the behavioural model's fold, model_agreement |
+| [model-tone-from-zero.md](model-tone-from-zero.md) | the model bench's single tones, iip3 |
 | [gain-short-of-target.md](gain-short-of-target.md) | s21_band, first circuit |
 | [noise-at-ss-hot.md](noise-at-ss-hot.md) | nf_band, first circuit |
 | [ce-at-y-flattened-the-top.md](ce-at-y-flattened-the-top.md) | Ce, the fold |
