@@ -283,6 +283,40 @@ proc aruwa_bench::in_lsb {step steps} {
     return [expr {$step * ([dict get $steps count] - 1) / $span}]
 }
 
+# ngspice commands that write vectors of the current plot against its
+# scale into NAME.dat in the run folder, under a line of their names
+proc aruwa_bench::curve_commands {name vectors} {
+    set path [file join [corner DIR] $name.dat]
+    if {[regexp {\s} $path]} {
+        error "curve path $path contains white space"
+    }
+    return [list {set wr_singlescale} {set wr_vecnames} "wrdata $path [join $vectors]"]
+}
+
+# rows of numbers under a line of column names into NAME.dat in the run folder
+proc aruwa_bench::write_curve {name columns rows} {
+    if {[llength $rows] == 0} {
+        error "curve $name has no rows"
+    }
+    set lines [list [join $columns " "]]
+    foreach row $rows {
+        if {[llength $row] != [llength $columns]} {
+            error "curve $name: row '$row' does not match the columns $columns"
+        }
+        foreach value $row {
+            if {![aruwa_trim::is_number $value]} {
+                error "curve $name: '$value' is not a number"
+            }
+        }
+        lappend lines [join [lmap value $row {format %.10g $value}] " "]
+    }
+    set path [file join [corner DIR] $name.dat]
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return $path
+}
+
 proc aruwa_bench::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }

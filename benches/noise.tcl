@@ -15,7 +15,10 @@ aruwa_bench::run {
         "write $raw"]
     aruwa_ngspice::stop $session
 
-    set figures [noise::figures [noise::read_raw $raw]]
+    set data [noise::read_raw $raw]
+    set figures [noise::figures $data]
+    aruwa_bench::write_curve noise_band {frequency nf_db} [noise::nf_curve $data]
+
     aruwa_bench::figure code [dict get $result code]
     foreach name {nf_max_db nf_max_ghz noise_total} {
         aruwa_bench::figure $name [dict get $figures $name]

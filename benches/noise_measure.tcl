@@ -124,6 +124,31 @@ proc noise::group_of {name} {
     return other
 }
 
+# NF in dB at every point of the plot, referred to 290 K
+proc noise::nf_curve {data} {
+    variable boltzmann
+    variable source_ohm
+
+    foreach name {frequency inoise_spectrum} {
+        if {![dict exists $data $name]} {
+            error "noise plot has no vector $name"
+        }
+    }
+    set reference [expr {4.0 * $boltzmann * 290.0 * $source_ohm}]
+
+    set rows {}
+    foreach frequency [dict get $data frequency] input [dict get $data inoise_spectrum] {
+        if {$input <= 0} {
+            error "input noise at [expr {$frequency / 1e9}] GHz is not positive"
+        }
+        lappend rows [list $frequency [expr {10.0 * log10(1.0 + $input * $input / $reference)}]]
+    }
+    if {[llength $rows] == 0} {
+        error "noise plot has no points"
+    }
+    return $rows
+}
+
 # NF and the share of F - 1 of each group at the worst frequency, referred
 # to 290 K; the gain from the source to the load is onoise over inoise
 proc noise::figures {data} {

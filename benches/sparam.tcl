@@ -27,6 +27,10 @@ aruwa_bench::run {
 
     set lines [aruwa_ngspice::send $session {*}[aruwa_bench::at_corner {*}$aruwa_bench::band_measure]]
 
+    # band curves for the datasheet
+    aruwa_ngspice::send $session {let s21_db = s21} {let s11_db = s11} \
+        {*}[aruwa_bench::curve_commands sparam_band {s21_db s11_db}]
+
     # the gain must still rise with code up to the trimmed one at the
     # corner's own temperature and supply
     set codes [lrange $aruwa_bench::all_codes 0 [expr {max(1, [dict get $result code])}]]

@@ -78,6 +78,24 @@ check "noise worst frequency, descending points" {
     expect_noise [noise::figures [noise::read_raw [noise_raw descending [list $noise_high $noise_low]]]]
 }
 
+check "noise figure curve, points in either order" {
+    foreach points [list [list $noise_low $noise_high] [list $noise_high $noise_low]] {
+        set rows [noise::nf_curve [noise::read_raw [noise_raw curve $points]]]
+        expect {[llength $rows] == 2} "[llength $rows] rows, wanted 2"
+        foreach row $rows {
+            lassign $row frequency nf
+            set wanted [expr {$frequency < 5e9 ? 3.0103 : 6.0206}]
+            expect {[near $nf $wanted 1e-3]} "NF $nf dB at $frequency Hz, wanted $wanted"
+        }
+    }
+}
+
+check "noise figure curve without input noise fails" {
+    set path [noise_raw curve_missing [list $noise_low $noise_high] inoise_spectrum]
+    expect {[catch {noise::nf_curve [noise::read_raw $path]} message]} "a curve from a plot without inoise"
+    expect {[string match "*inoise_spectrum*" $message]} "failed for another reason: $message"
+}
+
 check "noise groups of an extracted stage by their nets" {
     noise::learn_stage {
 .subckt aruwa_stage rfin x y z vg1 vg2 vss
@@ -384,6 +402,13 @@ check "function prints no gain from an undersampled tone" {
     expect {![dict exists $figures gain6_db]} "a gain was printed from [figure_of $figures samples] samples"
 }
 
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # command bench measurements through an ngspice session
 proc session_deck {name circuit} {
     set path [file join $::scratch $name.cir]
@@ -407,6 +432,41 @@ v2 p2 0 dc 0 ac 0 portnum 2 z0 50"]
                            droop_db 1.0786} {
         expect {[near [dict get $values $name] $wanted 2e-3]} "$name [dict get $values $name], wanted $wanted"
     }
+}
+
+check "band curves of a series inductor" {
+    set env(SIGNOFF_DIR) $scratch
+    set session [session_deck series_l_curve "
+v1 p1 0 dc 0 ac 1 portnum 1 z0 50
+l1 p1 p2 2n
+v2 p2 0 dc 0 ac 0 portnum 2 z0 50"]
+    aruwa_ngspice::send $session {*}[aruwa_bench::at_corner {*}$aruwa_bench::band_measure]
+    aruwa_ngspice::send $session {let s21_db = s21} {let s11_db = s11} \
+        {*}[aruwa_bench::curve_commands sparam_band {s21_db s11_db}]
+    aruwa_ngspice::stop $session
+
+    set lines [split [string trim [read_file [file join $scratch sparam_band.dat]]] "\n"]
+    expect {[regexp -all -inline {\S+} [lindex $lines 0]] eq {frequency s21_db s11_db}} "header '[lindex $lines 0]'"
+    expect {[llength $lines] == 117} "[llength $lines] lines, wanted 117"
+    lassign [regexp -all -inline {\S+} [lindex $lines 76]] frequency s21 s11
+    expect {[near $frequency 8e9 1]} "row 76 at $frequency Hz, wanted 8 GHz"
+    expect {[near $s21 -3.0334 2e-3]} "S21 $s21 dB at 8 GHz, wanted -3.0334"
+}
+
+check "curve file of numbers" {
+    set env(SIGNOFF_DIR) $scratch
+    set path [aruwa_bench::write_curve known {code gain6_db chosen} {{0 8.5 0} {1 8.75 1}}]
+    set text [read_file $path]
+    expect {$text eq "code gain6_db chosen\n0 8.5 0\n1 8.75 1\n"} "file reads '$text'"
+}
+
+check "curve file of a short row, a garbled value or no rows fails" {
+    set env(SIGNOFF_DIR) $scratch
+    expect {[catch {aruwa_bench::write_curve short {code gain6_db} {{0 8.5} {1}}} message]} "a short row was written"
+    expect {[string match "*does not match*" $message]} "failed for another reason: $message"
+    expect {[catch {aruwa_bench::write_curve garbled {code gain6_db} {{0 nan}}} message]} "nan was written"
+    expect {[string match "*not a number*" $message]} "failed for another reason: $message"
+    expect {[catch {aruwa_bench::write_curve empty {code gain6_db} {}}]} "a curve without rows was written"
 }
 
 check "idle current of a 120 ohm load" {
