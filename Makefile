@@ -9,7 +9,7 @@ LAYOUT_CELLS := aruwa_stage aruwa_buffer aruwa_dac
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout layout-drc rules layout-png test check pending crossings s11-single-wire technique clean
+.PHONY: all netlists layout layout-drc rules layout-png test check pending crossings s11-single-wire technique datasheet clean
 
 all: netlists layout
 	$(SIM) function --corner tt
@@ -52,6 +52,7 @@ test:
 	tclsh tests/run_bench_tests.tcl
 	$(PYTHON) tests/run_rule_tests.py
 	$(PYTHON) tests/run_well_tests.py
+	$(PYTHON) tests/run_datasheet_tests.py
 
 check: netlists test layout-drc rules
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
@@ -82,6 +83,46 @@ s11-single-wire: netlists
 technique: netlists
 	$(SIM) sparam --corner tt --schematic
 	$(SIM) sparam_without_le --corner tt --schematic
+
+VENV := build/venv
+MATPLOTLIB := matplotlib==3.10.9
+DATASHEET := $(VENV)/bin/python tools/datasheet.py
+SHEET_RUNS := build/datasheet
+SHEET_CORNERS := tt ss_hot ss_cold ff_cold
+
+$(VENV)/installed:
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet $(MATPLOTLIB)
+	touch $@
+
+# one named run of CONFIG BENCH CORNER, whose curve FILE is copied out at
+# once, because the bench's next corner empties its run folder; signoff sim
+# exits with 1 on a missed row too, so a run counts if its bench printed figures
+sheet_run = { command="signoff sim $(1) $(2) --corner $(3) --samples 0"; echo "$$command"; \
+	echo "$$command" >$(SHEET_RUNS)/$(2).$(3).command; \
+	$$command >$(SHEET_RUNS)/$(2).$(3).log 2>&1; \
+	test $$? -le 1 && grep -q "^$(2) $(3)[^:]*: [a-z0-9_]*=" $(SHEET_RUNS)/$(2).$(3).log \
+	&& cp build/signoff/$$(basename $(1) .toml).sim.$(2)/spec/$(2)/$(3)*/$(4) $(SHEET_RUNS)/$(2).$(3).dat \
+	|| { tail -3 $(SHEET_RUNS)/$(2).$(3).log; echo "no $(4) from $$command"; false; }; }
+
+# every run and plot is tried, and the target fails at the end if one failed;
+# the figure table reads the whole run that make check leaves in build/signoff/aruwa
+datasheet: netlists layout layout-png $(VENV)/installed
+	@rm -rf $(SHEET_RUNS) && mkdir -p $(SHEET_RUNS)
+	@status=0; \
+	for bench in sparam noise; do \
+	    for corner in $(SHEET_CORNERS); do $(call sheet_run,signoff/aruwa.toml,$$bench,$$corner,$${bench}_band.dat) || status=1; done; \
+	done; \
+	for corner in tt ss_hot ff_cold; do $(call sheet_run,signoff/aruwa.toml,trim,$$corner,trim_curve.dat) || status=1; done; \
+	for corner in sf fs; do $(call sheet_run,tools/crossings.toml,trim,$$corner,trim_curve.dat) || status=1; done; \
+	$(call sheet_run,signoff/aruwa.toml,model,tt,model_two_tone.dat) || status=1; \
+	$(DATASHEET) sparam --runs $(SHEET_RUNS) --corners $(SHEET_CORNERS) --out doc/datasheet || status=1; \
+	$(DATASHEET) noise --runs $(SHEET_RUNS) --corners $(SHEET_CORNERS) --out doc/datasheet || status=1; \
+	$(DATASHEET) trim --runs $(SHEET_RUNS) --corners tt ss_hot ff_cold sf fs --out doc/datasheet || status=1; \
+	$(DATASHEET) two-tone --runs $(SHEET_RUNS) --out doc/datasheet || status=1; \
+	$(DATASHEET) figures --run build/signoff/aruwa --out doc/datasheet/figures.rst || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
