@@ -392,6 +392,7 @@ not built yet.
 | `make s11-single-wire` | S11 with one 1 nH bond wire in place of the double bond, at tt |
 | `make technique` | S21 with and without the Le-Ce band-pass section, at tt, on the schematic |
 | `make crossings` | the function, start-up and headroom benches at the crossings of the corners, the trim bench at sf and fs and the headroom bench at sf and fs cold, outside CI |
+| `make datasheet` | one named run each of the sparam and noise benches at the four corners, the trim bench at tt, ss, ff, sf and fs and the model bench at tt, then the plots of `doc/datasheet/` and its figure table from the whole run that `make check` leaves, with `tools/datasheet.py`, and fails while the model bench is missing |
 
 `.ci/run` installs the Debian packages that the checks use and calls `make check`.
 
@@ -408,3 +409,4 @@ not built yet.
 | `tools/` | the schematic generators of the DAC (with its sizes) and the bias and their shared writer, the crossing corners, Magic's DRC run, the EXTBlock fix-up of the GDS, the layout rule script and the layout picture writer |
 | `signoff/` | the locked limits and corners, the configuration and the pending list |
 | `doc/` | the design review, the notes on design failures (indexed in `doc/notes/README.md`) and the layout pictures |
+| `doc/datasheet.rst` | the datasheet, whose plots and figure table `make datasheet` writes into `doc/datasheet/` |
