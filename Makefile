@@ -121,7 +121,7 @@ sheet_run = { command="signoff sim $(1) $(2) --corner $(3) --samples 0"; echo "$
 
 # every run and plot is tried, and the target fails at the end if one failed;
 # the figure table reads the whole run that make check leaves in build/signoff/aruwa
-datasheet: netlists layout layout-png $(VENV)/installed
+datasheet: netlists model layout layout-png $(VENV)/installed
 	@rm -rf $(SHEET_RUNS) && mkdir -p $(SHEET_RUNS)
 	@status=0; \
 	for bench in sparam noise; do \

@@ -419,9 +419,9 @@ aruwa_bench::run {
     }
     puts "follower compression by code: $ratios"
     puts "follower cubic by code: $cubics"
-    set law [model_fit::law [dict get $parameters(corner) dac_base] $model::compression_codes $cubics]
+    set law [model_fit::line_law [dict get $parameters(corner) dac_base] $model::compression_codes $cubics]
     dict set parameters(corner) gm3_8 [dict get $law at8]
-    dict set parameters(corner) gm3_exp [dict get $law exponent]
+    dict set parameters(corner) gm3_slope [dict get $law slope]
 
     # input noise of the transistors at the trimmed code
     model::stamp {noise}

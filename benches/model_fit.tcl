@@ -275,6 +275,14 @@ proc model_fit::law {base codes values} {
     return [dict create at8 [expr {$sign * [dict get $fit a]}] exponent [dict get $fit p]]
 }
 
+# value = value8 + slope (tail - 1) over the codes, for a figure that may
+# change sign, such as the follower's cubic at a low tail current
+proc model_fit::line_law {base codes values} {
+    set offsets [lmap code $codes {expr {[tail $base $code] - 1.0}}]
+    set line [aruwa_measure::line_fit $offsets $values]
+    return [dict create at8 [dict get $line intercept] slope [dict get $line slope]]
+}
+
 proc model_fit::law_at {law base code} {
     return [expr {[dict get $law at8] * pow([tail $base $code], [dict get $law exponent])}]
 }

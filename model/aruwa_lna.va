@@ -28,7 +28,7 @@ module aruwa_lna(rfin, rfout, trim3, trim2, trim1, trim0, vdd, vss);
     parameter real go8 = 5m from (-inf:inf);
     parameter real go_exp = 1 from (-inf:inf);
     parameter real gm3_8 = 0 from (-inf:inf);
-    parameter real gm3_exp = 0 from (-inf:inf);
+    parameter real gm3_slope = 0 from (-inf:inf);
     parameter real cgs = 50f from (-inf:inf);
     parameter real cgd = 10f from (-inf:inf);
     parameter real co = 100f from (-inf:inf);
@@ -63,7 +63,7 @@ module aruwa_lna(rfin, rfout, trim3, trim2, trim1, trim0, vdd, vss);
         // follower and the DAC at rfout
         gm = gm8 * pow(tail, gm_exp);
         go = go8 * pow(tail, go_exp);
-        gm3 = gm3_8 * pow(tail, gm3_exp);
+        gm3 = gm3_8 + gm3_slope * (tail - 1);
         vgs = V(z, rfout);
         I(rfout, vss) <+ -(gm * vgs + gm3 * vgs * vgs * vgs);
         I(z, rfout) <+ ddt(cgs * vgs);

@@ -406,6 +406,9 @@ check "tail law of the DAC, and a power law over codes in any order" {
         expect {[near [model_fit::law_at $law 9 15] [lindex $values [lsearch $order 15]] 1e-12]} "law at code 15"
     }
     fails {model_fit::law 9 {0 8 15} {0.01 -0.02 0.03}} "*change sign*"
+    set values [lmap code $order {expr {-0.03 + 0.05 * ((9.0 + $code) / 17.0 - 1.0)}}]
+    set line [model_fit::line_law 9 $order $values]
+    expect {[near [dict get $line at8] -0.03 1e-12] && [near [dict get $line slope] 0.05 1e-12]} "line law $line"
     fails {model_fit::tail -12 15} "*not positive*"
 }
 
