@@ -38,6 +38,22 @@ module aruwa_lna(rfin, rfout, trim3, trim2, trim1, trim0, vdd, vss);
 
     real code, tail, gm, go, gm3, iin, x, vgs;
 
+    // u + k u^3 for small u; a compressive k enters as tanh's third-order
+    // term instead, because the cubic alone turns back and gives the
+    // follower false operating points at vgs^2 = (gm + go) / -gm3
+    analog function real cubic;
+        input u, k;
+        real u, k, scale;
+        begin
+            if (k < 0) begin
+                scale = sqrt(-1 / (3 * k));
+                cubic = scale * tanh(u / scale);
+            end else begin
+                cubic = u + k * u * u * u;
+            end
+        end
+    endfunction
+
     analog begin
         // code on the pins, each a logic level against vdd
         code = 0;
@@ -57,7 +73,7 @@ module aruwa_lna(rfin, rfout, trim3, trim2, trim1, trim0, vdd, vss);
         I(fold) <+ V(fold) / rs + ddt(cfold * V(fold)) + V(fold_flux) / rs - iin;
         I(fold_flux) <+ ddt(lfold / rs * V(fold_flux)) - V(fold);
         x = V(fold) / rs;
-        I(z, vss) <+ -h0 * (x + k3 * x * x * x);
+        I(z, vss) <+ -h0 * cubic(x, k3);
         I(z, vss) <+ gz * V(z, vss) + ddt(cz * V(z, vss));
 
         // follower and the DAC at rfout
@@ -65,7 +81,7 @@ module aruwa_lna(rfin, rfout, trim3, trim2, trim1, trim0, vdd, vss);
         go = go8 * pow(tail, go_exp);
         gm3 = gm3_8 + gm3_slope * (tail - 1);
         vgs = V(z, rfout);
-        I(rfout, vss) <+ -(gm * vgs + gm3 * vgs * vgs * vgs);
+        I(rfout, vss) <+ -gm * cubic(vgs, gm3 / gm);
         I(z, rfout) <+ ddt(cgs * vgs);
         I(z, vss) <+ ddt(cgd * V(z, vss));
         I(rfout, vss) <+ go * V(rfout, vss) + ddt(co * V(rfout, vss));
