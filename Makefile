@@ -135,6 +135,7 @@ datasheet: netlists model layout layout-png $(VENV)/installed
 	$(DATASHEET) trim --runs $(SHEET_RUNS) --corners tt ss_hot ff_cold sf fs --out doc/datasheet || status=1; \
 	$(DATASHEET) two-tone --runs $(SHEET_RUNS) --out doc/datasheet || status=1; \
 	$(DATASHEET) figures --run build/signoff/aruwa --out doc/datasheet/figures.rst || status=1; \
+	$(DATASHEET) model --run build/signoff/aruwa --out doc/datasheet/model.rst || status=1; \
 	exit $$status
 
 clean:

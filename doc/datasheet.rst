@@ -223,9 +223,72 @@ after trim in this datasheet uses the code that production test would write.
 Behavioural model
 -----------------
 
-*Placeholder.* The behavioural model is not built yet, so the rows iip3 and model_agreement are open and
-have no figure. The model's figures, its two-tone output spectrum at 6 GHz from ``signoff sim
-signoff/aruwa.toml model --corner tt`` and its agreement with the extracted cells, are added with the model.
+``model/aruwa_lna.va`` is a small-signal model of the macro around its operating point with a third-order
+term in each stage, compiled by OpenVAF (``make model`` writes ``build/model/aruwa_lna.osdi``). Its pins are
+those of the macro, and it stands in for the subcircuit ``aruwa`` with the coils, so it drops into the same
+fixture. It is written as the equations below, where v is a voltage against vss and the code is read from
+trim3 to trim0, each pin being 1 above half of vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Part
+     - Equation
+   * - input admittance at rfin
+     - i_in = gin v(rfin) + cin dv(rfin)/dt + i_L, with lin di_L/dt = v(rfin)
+   * - fold
+     - x is i_in through a tank of conductance 1/rs, capacitance cfold and inductance lfold, so x = i_in at
+       its resonance. The current into z is h0 c(x, k3).
+   * - z
+     - the stage's own conductance gz and capacitance cz to vss
+   * - tail current
+     - t = (dac_base + code) / (dac_base + 8)
+   * - follower and DAC
+     - the current into rfout is gm c(vgs, gm3 / gm) with vgs = v(z) - v(rfout), gm = gm8 t^gm_exp and
+       gm3 = gm3_8 + gm3_slope (t - 1). cgs joins z and rfout, cgd joins z and vss, and go = go8 t^go_exp
+       and co load rfout.
+   * - input noise
+     - a white current of density in_noise from rfin to vss
+   * - c(u, k)
+     - u + k u^3 for k of 0 or more. A compressive k takes the form s tanh(u / s) with s^2 = -1 / (3 k),
+       whose third-order term is the same, because the plain cubic turns back and leaves the follower
+       false operating points.
+
+The model has no DC levels of its own (rfin and rfout sit at 0 V in it) and draws no supply current. Its
+fit is exact at 6 GHz, and its band shape between 3.1 and 8 GHz is an approximation.
+
+The model bench (``benches/model.tcl``, the bench ``model`` of ``signoff/aruwa.toml``) fits the parameters
+at each corner from block runs on the extracted cells, with aruwa_bias as its schematic, and nothing is
+kept between benches.
+
+- aruwa_stage with the coils, in the whole amplifier at code 8: the input admittance, the transimpedance to
+  z and the impedance at z at 3.1, 6 and 8 GHz. The input admittance is met at 6 GHz and lin is taken by
+  least squares over the other two points. The fold's share of the input current, the transimpedance over
+  the impedance at z, sets h0, cfold and lfold. It rises across the band at every corner, so the fit gives
+  no capacitance and a rise of first order (``doc/notes/model-fold-shape.md``). gz and cz are the
+  admittance at z less the follower's own at code 8.
+- aruwa_buffer with aruwa_dac and the bias, z driven from an ideal source: at each code, the tail current
+  from the operating point, the gain into the fixture's load, the admittance at z, and the impedance at
+  rfout with z held. These give gm, go, cgs, cgd and co at each code. dac_base comes from the line of tail
+  currents, gm and go from power laws in t, and the capacitances are the means over the codes.
+- Single 6 GHz tones on the transistors, from the operating point, at -45 and -25 dBm of available power: the
+  whole amplifier at the trimmed code for k3 from the compression at z, and the follower at codes 0, 5, 10
+  and 15, driven as the stage drives z, for gm3 along the line in t.
+- Noise at 6 GHz on the transistors at the trimmed code, referred to the source, sets in_noise so that the
+  model's NF at 6 GHz matches.
+
+The bench then runs the production trim search on the model at the corner's process, 27 C and 1.2 V, a
+two-tone test on the model at the corner's own temperature and supply (5.95 and 6.05 GHz, -30 dBm of
+available power per tone, the lower of the two third-order sides), and the S21 at 6 GHz of the model and of
+the extracted transistors at all 16 codes.
+
+.. include:: datasheet/model.rst
+
+.. figure:: datasheet/two_tone.png
+
+   Output of the model into 50 ohm with two tones of -30 dBm at 5.95 and 6.05 GHz at the trimmed code at tt,
+   from ``signoff sim signoff/aruwa.toml model --corner tt``.
 
 Layout
 ------
