@@ -63,9 +63,9 @@ ss_hot, ss_cold and ff_cold, and a row marked open stands in `signoff/pending`.
 | S21 at 6 GHz after trim, 27 C and 1.2 V | 9 to 11 dB | 10.02 dB (code 9) | 9.78 dB at ss (code 15) | trim |
 | the same, 10 mismatch samples at tt | 9 to 11 dB | 9.95 to 10.05 dB | | trim |
 | S21 at 6 GHz at code 8, untrimmed | printed | 9.90 dB | 9.12 dB at ss | trim |
-| IIP3, two tones at 6 GHz | at least -10 dBm | not built | | model, open |
+| IIP3, two tones at 6 GHz, from the model | at least -10 dBm | -6.48 dBm (code 9) | -7.93 dBm at ss_cold (code 15) | model |
 | supply current, trimmed code | at most 14 mA | 11.07 mA | | supply |
-| model against transistors, 6 GHz | at most 0.5 dB | not built | | model, open |
+| model against transistors, 6 GHz, worst of 16 codes | at most 0.5 dB | 0.088 dB (code 15) | 0.167 dB at ss_hot (code 15) | model |
 | 6 GHz tone gain from power-up, code 8 | 7 to 13 dB | 9.87 dB | 7.83 dB at ss_hot | function |
 | settling after a supply ramp | at most 10 us | 0.69 us | 1.22 us at ss_cold | startup |
 | S21, 3.1 to 10.6 GHz (stretch) | at least 6 dB | -1.16 dB | -2.97 dB at ss_hot | sparam |
@@ -92,7 +92,7 @@ CORNER --schematic`), beside the extracted figures:
 | S11, 3.1 to 8 GHz | -9.43 dB | -7.79 dB at ff_cold | -9.37 dB | -7.72 dB at ff_cold |
 | NF, 3.1 to 8 GHz | 3.29 dB | 4.46 dB at ss_hot | 3.26 dB | 4.69 dB at ss_hot |
 
-On the schematic every binding row but the model's is met. The drawn cells move the typical die from code
+On the schematic every binding row but the model's was met. The drawn cells move the typical die from code
 3 to code 9 and the slow die to code 15, and take 1.5 dB from S21 at ss_hot and 8 GHz. The capacitance left
 at g and z belongs mostly to M3, M2 and Cc themselves. The larger part of what S21 at ss_hot lacks is the
 DAC's conductance and capacitance at rfout: in the fourth layout attempt an ideal current source in its
@@ -139,6 +139,19 @@ Without the section the choke alone folds the current, and S21 falls by 8.3 dB f
 the fall is 2.9 dB. `make s11-single-wire` replaces the double bond by one 1 nH wire of 0.2 ohm, on the
 extracted cells at tt: S11 is then at most -6.80 dB over the band, which misses -7 dB as the plan expects
 of this case, and S21 at least 8.29 dB.
+
+## Behavioural model
+
+`model/aruwa_lna.va`, compiled by OpenVAF, is a small-signal model of the macro with the pins of the macro
+and a third-order term in the stage and in the follower. The model bench (`benches/model.tcl`) fits its
+parameters at each corner from runs of the extracted stage in the whole amplifier, of the extracted
+follower with the DAC, and from single 6 GHz tones on both, then runs the trim search and a two-tone test
+on the model and compares its 6 GHz gain with the transistors' at all 16 codes. The model's IIP3 is
+pessimistic: a two-tone run on the extracted transistors at tt and code 9, outside CI, gave -3.2 dBm against
+the model's -6.5 dBm. The equations, the fit and the parameters at each corner are in `doc/datasheet.rst`.
+
+The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum over the
+corners and its source, and the main curves. `make datasheet` writes its plots and tables.
 
 ## Crossings
 
@@ -193,8 +206,8 @@ ss_bcs the DAC sinks 2.03 mA at code 0, against 1.87 mA at tt. With worst-case r
 ## Block benches
 
 Each drawn cell has a command bench in its own configuration, which simulates the cell's extraction with
-the other cells that it needs as schematics. These are the figures that the behavioural model will be fitted
-to. Every figure below is from `signoff run` (signoff 1.6c) on `signoff/aruwa_stage.toml`,
+the other cells that it needs as schematics. The model bench fits the behavioural model to runs of the same
+circuits. Every figure below is from `signoff run` (signoff 1.6c) on `signoff/aruwa_stage.toml`,
 `signoff/aruwa_buffer.toml` and `signoff/aruwa_dac.toml`.
 
 | figure | limit | at tt | worst corner | bench |
@@ -408,16 +421,17 @@ not built yet.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the leaf cells from xschem, draws the layouts and runs the function and sparam benches at tt |
+| `make` | netlists the leaf cells from xschem, compiles the model, draws the layouts and runs the function and sparam benches at tt |
+| `make model` | compiles `model/aruwa_lna.va` with OpenVAF into `build/model/aruwa_lna.osdi` |
 | `make layout` | writes the GDS of each drawn cell from its Magic script into `build/gds/` |
 | `make layout-drc` | Magic's DRC on each GDS, which fails on any error |
 | `make rules` | the project's own LU.b and wide-metal spacing script on every drawn cell's GDS, and the well check |
 | `make layout-png` | a picture of every drawn cell in `doc/layout/` |
-| `make check` | the test command: the trim, bench measurement and rule script tests, the layouts with their Magic DRC and rule script, then `signoff run` on every configuration in `signoff/` |
+| `make check` | the test command: the trim, bench measurement, model fit, datasheet and rule script tests, the layouts with their Magic DRC and rule script, then `signoff run` on every configuration in `signoff/` |
 | `make s11-single-wire` | S11 with one 1 nH bond wire in place of the double bond, at tt |
 | `make technique` | S21 with and without the Le-Ce band-pass section, at tt, on the schematic |
 | `make crossings` | the function, start-up and headroom benches and the three block benches at the crossings of the corners, the trim and block benches at sf and fs and the headroom bench at sf and fs cold, outside CI |
-| `make datasheet` | one named run each of the sparam and noise benches at the four corners, the trim bench at tt, ss, ff, sf and fs and the model bench at tt, then the plots of `doc/datasheet/` and its figure table from the whole run that `make check` leaves, with `tools/datasheet.py` |
+| `make datasheet` | one named run each of the sparam and noise benches at the four corners, the trim bench at tt, ss, ff, sf and fs and the model bench at tt, then the plots of `doc/datasheet/` and its figure and model tables from the whole run that `make check` leaves, with `tools/datasheet.py` |
 
 `.ci/run` installs the Debian packages that the checks use and calls `make check`.
 
@@ -426,12 +440,13 @@ not built yet.
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells aruwa_stage, aruwa_buffer, aruwa_dac and aruwa_bias, schematic and symbol each |
+| `model/` | the behavioural model in Verilog-A |
 | `spice/` | hand SPICE above the leaves (aruwa_core with the wells' junctions, aruwa) and models of the coils and the bond wire |
-| `benches/` | the benches: trim, sparam, noise and supply run the trim search themselves, headroom and loop are commands too, stage, follower and dac are the block benches of the drawn cells, the others are decks; the port networks are in `ports_sparam.spice` and `ports_noise.spice`, and the supply and trim pins in `pins.spice` |
+| `benches/` | the benches: trim, sparam, noise and supply run the trim search themselves, headroom and loop are commands too, stage, follower and dac are the block benches of the drawn cells, model fits and runs the behavioural model with its measurements and fits in `aruwa_measure.tcl` and `model_fit.tcl`, the others are decks; the port networks are in `ports_sparam.spice` and `ports_noise.spice`, and the supply and trim pins in `pins.spice` |
 | `trim/` | the production trim procedure and its ngspice reader |
-| `tests/` | tests of the trim procedure, of the benches' measurements and of the layout rule script, their cases in `tests/cases/` and the planted faults in `tests/faults/` |
+| `tests/` | tests of the trim procedure, of the benches' measurements, of the model's measurements and fits, of the datasheet writer and of the layout rule script, their cases in `tests/cases/` and the planted faults in `tests/faults/` |
 | `layout/` | the Magic scripts of the drawn cells |
-| `tools/` | the schematic generators of the DAC (with its sizes) and the bias and their shared writer, the crossing corners and the configurations that run the benches at them, Magic's DRC run, the EXTBlock fix-up of the GDS, the layout rule script and the layout picture writer |
+| `tools/` | the schematic generators of the DAC (with its sizes) and the bias and their shared writer, the crossing corners and the configurations that run the benches at them, Magic's DRC run, the EXTBlock fix-up of the GDS, the layout rule script, the layout picture writer and the datasheet writer |
 | `signoff/` | the locked limits and corners, the configuration and the pending list |
 | `doc/` | the design review, the notes on design failures (indexed in `doc/notes/README.md`) and the layout pictures |
 | `doc/datasheet.rst` | the datasheet, whose plots and figure table `make datasheet` writes into `doc/datasheet/` |
