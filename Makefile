@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 PYTHON := $(or $(PYTHON_EXE),python3)
 MODEL := build/model/aruwa_lna.osdi
 
-.PHONY: all model netlists layout layout-drc rules layout-png test check pending crossings s11-single-wire technique datasheet clean
+.PHONY: all model netlists layout layout-drc rules layout-png test check pending crossings s11-single-wire technique two-tone datasheet clean
 
 all: netlists model layout
 	$(SIM) function --corner tt
@@ -92,6 +92,10 @@ crossings: netlists model layout
 
 s11-single-wire: netlists
 	$(SIM) sparam_single_wire --corner tt
+
+# two tones into the extracted transistors at tt, beside the model's iip3
+two-tone: netlists model layout
+	signoff sim tools/linearity.toml two_tone --corner tt
 
 technique: netlists
 	$(SIM) sparam --corner tt --schematic

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] .. trim aruwa_trim.tcl]
+source [file join [file dirname [file normalize [info script]]] aruwa_measure.tcl]
 
 namespace eval aruwa_bench {
     variable root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
@@ -49,6 +50,22 @@ print gain6_db
     variable band_figures {s21_min_db s11_max_db s21_min_wide_db s21_3g1_db s21_6g_db s21_8g_db droop_db}
 
     variable all_codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+
+    # two tones 100 MHz apart behind 50 ohm, read over one 20 ns beat after
+    # 10 ns, at -30 dBm of available power each
+    variable tones {5.95e9 6.05e9}
+    variable two_tone_dbm -30.0
+    variable two_tone_window {10e-9 30e-9}
+    variable two_tone_run {tran 2p 30n 0 2p}
+    variable two_tone_ports {
+.param tone_low=0 tone_high=0
+vsource ps ps_high dc 0 ac 1 sin(0 {tone_low} 5.95e9 0 0)
+vsource_high ps_high 0 dc 0 sin(0 {tone_high} 6.05e9 0 0)
+rsource ps p1 50 noisy=0
+cblock1 p1 pin 1n
+cblock2 rfout p2 1n
+rload p2 0 50 noisy=0
+}
 
     # idle current from a transient, because an operating point can settle a
     # self-biased reference in a wrong state
@@ -331,6 +348,31 @@ proc aruwa_bench::code_figures {readings prefix unit} {
     set steps [steps $readings]
     puts "least step: code [dict get $steps least_code] to [expr {[dict get $steps least_code] + 1}]"
     return $steps
+}
+
+# peak voltage of a source behind 50 ohm with this available power
+proc aruwa_bench::source_amplitude {dbm} {
+    return [expr {sqrt(8.0 * 50.0 * 1e-3 * pow(10.0, $dbm / 10.0))}]
+}
+
+# two tones from the operating point at the session's code, as the iip3
+# of the output at p2 and its record; the supply starts at vdd, because
+# a transient takes its operating point at the sources' time-zero values
+proc aruwa_bench::two_tone {session temp vdd path} {
+    variable tones
+    variable two_tone_dbm
+    variable two_tone_window
+    variable two_tone_run
+    set amplitude [source_amplitude $two_tone_dbm]
+    aruwa_ngspice::send $session "alterparam vdd=$vdd" "alterparam supply_start=$vdd" \
+        "alterparam tone_low=$amplitude" "alterparam tone_high=$amplitude" reset "option temp=$temp" \
+        {save v(p2)} $two_tone_run {linearize v(p2)} {set wr_singlescale} {set wr_vecnames} "wrdata $path v(p2)"
+    set data [aruwa_measure::read_wrdata $path {v(p2)}]
+    set times [dict get $data time]
+    set values [dict get $data v(p2)]
+    lassign $two_tone_window start stop
+    lassign $tones low high
+    return [list $times $values [aruwa_measure::two_tone $times $values $low $high $two_tone_dbm $start $stop]]
 }
 
 proc aruwa_bench::run {body} {

@@ -15,11 +15,6 @@ namespace eval model {
     variable tone_run {tran 2p 3.5n 0 2p}
     variable compression_codes {0 5 10 15}
 
-    # two tones 100 MHz apart, read over one 20 ns beat after 10 ns
-    variable tones {5.95e9 6.05e9}
-    variable two_tone_dbm -30.0
-    variable two_tone_window {10e-9 30e-9}
-
     variable source_ohm 50.0
 
     variable sources {
@@ -31,21 +26,6 @@ cblock1 p1 pin 1n
 cblock2 rfout p2 1n
 rload p2 0 50 noisy=0
 }
-
-    variable two_tone_sources {
-.param tone_low=0 tone_high=0
-vsource ps ps_high dc 0 ac 1 sin(0 {tone_low} 5.95e9 0 0)
-vsource_high ps_high 0 dc 0 sin(0 {tone_high} 6.05e9 0 0)
-rsource ps p1 50 noisy=0
-cblock1 p1 pin 1n
-cblock2 rfout p2 1n
-rload p2 0 50 noisy=0
-}
-}
-
-proc model::amplitude {dbm} {
-    variable source_ohm
-    return [aruwa_measure::amplitude_of_dbm $dbm [expr {4.0 * $source_ohm}]]
 }
 
 proc model::complex_at {lines name} {
@@ -202,7 +182,7 @@ proc model::stage_compression {session code temp vdd} {
     variable small_ratio
     variable small_window
     variable large_window
-    set large [amplitude $large_dbm]
+    set large [aruwa_bench::source_amplitude $large_dbm]
     set small [expr {$large * $small_ratio}]
     aruwa_ngspice::select $session $code
     conditions $session $temp $vdd [list ac_source=1 ac_probe=0 tone_small=$small \
@@ -250,26 +230,10 @@ proc model::follower_compression {session drive temp vdd} {
     return $ratios
 }
 
-# two tones into the model, as the output's lines and its iip3
-proc model::two_tone {session code temp vdd} {
-    variable tones
-    variable two_tone_dbm
-    variable two_tone_window
-    set amplitude [amplitude $two_tone_dbm]
-    aruwa_ngspice::select $session $code
-    conditions $session $temp $vdd [list tone_low=$amplitude tone_high=$amplitude] {save v(p2)} {tran 1p 30n 0 1p}
-    lassign [record $session v(p2) [file join [aruwa_bench::corner DIR] two_tone.txt]] times values
-    aruwa_ngspice::send $session {save all}
-    lassign $two_tone_window start stop
-    lassign $tones low high
-    return [list $times $values [aruwa_measure::two_tone $times $values $low $high $two_tone_dbm $start $stop]]
-}
-
 # the output's lines around the two tones into 50 ohm, up to the
 # seventh order's, for the datasheet
 proc model::write_lines {times values path} {
-    variable two_tone_window
-    lassign $two_tone_window start stop
+    lassign $aruwa_bench::two_tone_window start stop
     set frequencies {}
     for {set line 0} {$line < 8} {incr line} {
         lappend frequencies [expr {5.65e9 + 1e8 * $line}]
@@ -398,7 +362,7 @@ aruwa_bench::run {
 
     # cubic terms at the corner's own conditions from single tones
     model::stamp {stage tone}
-    set large [model::amplitude $model::large_dbm]
+    set large [aruwa_bench::source_amplitude $model::large_dbm]
     set index [lsearch -real -exact [dict get $stage(corner) frequencies] $model::tone]
     set z_drive [expr {$large * [complex::abs [lindex [dict get $stage(corner) z_per_source] $index]]}]
     set input_current [expr {$large * [complex::abs [lindex [dict get $stage(corner) input_per_source] $index]]}]
@@ -432,7 +396,7 @@ aruwa_bench::run {
     # a unit density, because the bond wire's resistor adds its own
     set unit 1e-11
     dict set parameters(corner) in_noise 0
-    set model_deck [model::model_deck model_noise $parameters(corner) $model::two_tone_sources]
+    set model_deck [model::model_deck model_noise $parameters(corner) $aruwa_bench::two_tone_ports]
     set model_session [aruwa_ngspice::start $model_deck -seed $seed -measure {echo unused}]
     aruwa_ngspice::select $model_session $code
     set quiet [model::input_noise $model_session $temp $vdd {model_in_noise=0}]
@@ -452,13 +416,15 @@ aruwa_bench::run {
 
     # noise figure and two tones on the model
     model::stamp {two tones}
-    set model_deck [model::model_deck model_two_tone $parameters(corner) $model::two_tone_sources]
+    set model_deck [model::model_deck model_two_tone $parameters(corner) $aruwa_bench::two_tone_ports]
     set model_session [aruwa_ngspice::start $model_deck -seed $seed -measure {echo unused}]
     aruwa_ngspice::select $model_session $code
     aruwa_bench::figure nf6_model_db [model::noise_figure [model::input_noise $model_session $temp $vdd {}]]
-    lassign [model::two_tone $model_session $code $temp $vdd] times values trimmed
+    set record [file join $directory two_tone.txt]
+    lassign [aruwa_bench::two_tone $model_session $temp $vdd $record] times values trimmed
     model::write_lines $times $values [file join $directory model_two_tone.dat]
-    lassign [model::two_tone $model_session 0 $temp $vdd] - - lowest
+    aruwa_ngspice::select $model_session 0
+    lassign [aruwa_bench::two_tone $model_session $temp $vdd $record] - - lowest
     aruwa_ngspice::stop $model_session
     aruwa_bench::figure iip3_dbm [dict get $trimmed iip3_dbm]
     aruwa_bench::figure iip3_code0_dbm [dict get $lowest iip3_dbm]

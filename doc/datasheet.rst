@@ -285,6 +285,18 @@ the extracted transistors at all 16 codes.
 
 .. include:: datasheet/model.rst
 
+The model's IIP3 is pessimistic. With the same two tones into the extracted transistors at tt and code 9,
+``make two-tone`` (``signoff sim tools/linearity.toml two_tone --corner tt``) reads -3.20 dBm, where the model
+reads -6.47 dBm (``signoff sim signoff/aruwa.toml model --corner tt``). The model takes the whole
+compression of a single tone at -25 dBm as its third-order term, and the transistors' two tones show less
+third-order product than that term gives. The cause was not traced further. The margin of the iip3 row is
+larger on the transistors than the model shows. These runs are outside CI, and no other corner was run on
+the transistors.
+
+Where the model's fit is weak, its figures say so. At ff_cold cin comes out negative, because cin and lin
+describe the imaginary part of the input admittance over the band rather than devices. The follower's laws
+in t are fitted to M3 and the DAC as drawn.
+
 .. figure:: datasheet/two_tone.png
 
    Output of the model into 50 ohm with two tones of -30 dBm at 5.95 and 6.05 GHz at the trimmed code at tt,
@@ -352,18 +364,6 @@ These rows stand in ``signoff/pending``. Each figure is from the run named besid
        steps at ss bound, is short of two reaches of 1 dB and half a step. Four attempts are in
        ``doc/notes/trim-reach.md``.
      - ``signoff run signoff/aruwa.toml`` at c3d95d2
-   * - iip3
-     - IIP3, two tones at 6 GHz, from the model
-     - at least -10 dBm
-     - none
-     - The behavioural model and its bench are not built yet.
-     - none
-   * - model_agreement
-     - model against the extracted cells, S21 at 6 GHz
-     - at most 0.5 dB
-     - none
-     - The behavioural model and its bench are not built yet.
-     - none
    * - follower_span
      - follower gain at 6 GHz, code 15 less code 0, at 27 C and 1.2 V, z driven from an ideal source
      - at least 2 dB

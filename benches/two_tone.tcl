@@ -1,0 +1,17 @@
+source [file join [file dirname [info script]] aruwa_bench.tcl]
+
+# two tones into the extracted transistors at the trimmed code, as the
+# model bench runs them on the model
+aruwa_bench::run {
+    set deck [aruwa_bench::write_deck two_tone $aruwa_bench::two_tone_ports]
+    lassign [aruwa_bench::trimmed_session $deck ac] session result
+    set record [file join [aruwa_bench::corner DIR] two_tone.txt]
+    lassign [aruwa_bench::two_tone $session [aruwa_bench::corner TEMP] [aruwa_bench::corner VDD] $record] \
+        times values figures
+    aruwa_ngspice::stop $session
+
+    aruwa_bench::figure code [dict get $result code]
+    foreach name {iip3_dbm iip3_low_dbm iip3_high_dbm} {
+        aruwa_bench::figure $name [dict get $figures $name]
+    }
+}

@@ -429,6 +429,7 @@ not built yet.
 | `make layout-png` | a picture of every drawn cell in `doc/layout/` |
 | `make check` | the test command: the trim, bench measurement, model fit, datasheet and rule script tests, the layouts with their Magic DRC and rule script, then `signoff run` on every configuration in `signoff/` |
 | `make s11-single-wire` | S11 with one 1 nH bond wire in place of the double bond, at tt |
+| `make two-tone` | two tones at 5.95 and 6.05 GHz into the extracted transistors at tt and the trimmed code, the run that the model's IIP3 is set beside, outside CI |
 | `make technique` | S21 with and without the Le-Ce band-pass section, at tt, on the schematic |
 | `make crossings` | the function, start-up and headroom benches and the three block benches at the crossings of the corners, the trim and block benches at sf and fs and the headroom bench at sf and fs cold, outside CI |
 | `make datasheet` | one named run each of the sparam and noise benches at the four corners, the trim bench at tt, ss, ff, sf and fs and the model bench at tt, then the plots of `doc/datasheet/` and its figure and model tables from the whole run that `make check` leaves, with `tools/datasheet.py` |
