@@ -32,7 +32,8 @@ model with its tanh form, the single tones at -25 dBm unless a run says otherwis
 
 Before the model had its tanh form, a compressive cubic could leave the follower at a false operating point,
 so these earlier runs are not counted: a reference of 4 fingers (-8.68 dBm), DAC cell fingers of 1.0 and
-0.75 um (-8.10 and -8.16 dBm), M3 of 144 um (-6.08 dBm) and M3 at 0.26 um length (-6.45 dBm). The DAC's layout script cannot draw cells of one or two fingers, cells at
+0.75 um (-8.10 and -8.16 dBm), M3 of 144 um (-6.08 dBm) and M3 at 0.26 um length (-6.45 dBm).
+The DAC's layout script cannot draw cells of one or two fingers, cells at
 0.5 um length, or decoupling capacitors of 5 um side, and an M3 of 24 um in 36 fingers extracted with no
 transconductance.
 
