@@ -78,14 +78,6 @@ proc model::conditions {session temp vdd parameters args} {
     return [aruwa_ngspice::send $session {*}$commands reset "option temp=$temp" {*}$args]
 }
 
-# uniform record of one vector of a transient, read back from wrdata
-proc model::record {session vector path} {
-    aruwa_ngspice::send $session "linearize $vector" "set wr_singlescale" "set wr_vecnames" \
-        "wrdata $path $vector"
-    set data [aruwa_measure::read_wrdata $path [list $vector]]
-    return [list [dict get $data time] [dict get $data $vector]]
-}
-
 # fundamental of one window over the drive's amplitude in it
 proc model::window_gain {times values window drive} {
     variable tone
@@ -187,7 +179,7 @@ proc model::stage_compression {session code temp vdd} {
     aruwa_ngspice::select $session $code
     conditions $session $temp $vdd [list ac_source=1 ac_probe=0 tone_small=$small \
         tone_large=[expr {$large - $small}]] {save v(xdut.xcore.z)} $tone_run
-    lassign [record $session v(xdut.xcore.z) [file join [aruwa_bench::corner DIR] stage_tone.txt]] times values
+    lassign [aruwa_bench::record $session v(xdut.xcore.z) [file join [aruwa_bench::corner DIR] stage_tone.txt]] times values
     aruwa_ngspice::send $session {save all}
     return [list [window_gain $times $values $small_window $small] [window_gain $times $values $large_window $large]]
 }
@@ -221,7 +213,7 @@ proc model::follower_compression {session drive temp vdd} {
         aruwa_ngspice::select $session $code
         conditions $session $temp $vdd [list ac_z=1 ac_out=0 tone_small=$small \
             tone_large=[expr {$drive - $small}]] {save v(rfout)} $tone_run
-        lassign [record $session v(rfout) [file join [aruwa_bench::corner DIR] follower_tone.txt]] times values
+        lassign [aruwa_bench::record $session v(rfout) [file join [aruwa_bench::corner DIR] follower_tone.txt]] times values
         aruwa_ngspice::send $session {save all}
         set small_gain [window_gain $times $values $small_window $small]
         set large_gain [window_gain $times $values $large_window $drive]
