@@ -137,18 +137,22 @@ def whole_run(name, values=None, swap=False, inputs=None):
     return run
 
 
-def figures(run):
-    out = os.path.join(scratch, "figures.rst")
+def table(mode, run, name, *options):
+    out = os.path.join(scratch, name)
     if os.path.exists(out):
         os.remove(out)
-    pending = write("pending", "aruwa:spec:iip3 no model yet\naruwa:spec:model_agreement no model yet\n")
-    result = subprocess.run([sys.executable, script, "figures", "--run", run, "--out", out, "--pending", pending],
+    result = subprocess.run([sys.executable, script, mode, "--run", run, "--out", out, *options],
                             capture_output=True, text=True, timeout=60, cwd=root)
     text = ""
     if os.path.exists(out):
         with open(out) as handle:
             text = handle.read()
     return result.returncode, result.stderr, text
+
+
+def figures(run):
+    pending = write("pending", "aruwa:spec:iip3 no model yet\naruwa:spec:model_agreement no model yet\n")
+    return table("figures", run, "figures.rst", "--pending", pending)
 
 
 def table_of_a_run():
@@ -199,16 +203,7 @@ def model_run(name, drop=None, garble=None):
 
 
 def model_table(run):
-    out = os.path.join(scratch, "model.rst")
-    if os.path.exists(out):
-        os.remove(out)
-    result = subprocess.run([sys.executable, script, "model", "--run", run, "--out", out],
-                            capture_output=True, text=True, timeout=60, cwd=root)
-    text = ""
-    if os.path.exists(out):
-        with open(out) as handle:
-            text = handle.read()
-    return result.returncode, result.stderr, text
+    return table("model", run, "model.rst")
 
 
 def model_table_of_a_run():
