@@ -236,14 +236,14 @@ def plot_noise(arguments):
 
 
 def plot_trim(arguments):
-    corners = corner_table("signoff/corners.toml", "tools/crossings.toml")
+    corners = corner_table("signoff/corners.toml", "tools/crossing_corners.toml")
     runs = [Run(arguments.runs, "trim", corner, ("code", "gain6_db", "chosen"), 16) for corner in arguments.corners]
     figure, axes = new_figure()
     axes.axhspan(9, 11, color="0.93", zorder=0, label="9 to 11 dB after trim")
     axes.axhline(10, color="0.5", linestyle="--", linewidth=1, label="target, 10 dB")
     for run in runs:
         if run.corner not in corners:
-            raise InputError(f"corner {run.corner} is in neither signoff/corners.toml nor tools/crossings.toml")
+            raise InputError(f"corner {run.corner} is in neither signoff/corners.toml nor tools/crossing_corners.toml")
         codes = [row[0] for row in run.rows]
         if codes != list(range(16)):
             raise InputError(f"trim at {run.corner}: codes {codes}, expected 0 to 15 once each")
