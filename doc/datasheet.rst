@@ -383,3 +383,7 @@ saturation). At ff, 125 C and 1.08 V with best-case rppd, M2 is 89 mV into triod
 through the best-case RL puts z too close to y. At ss, 125 C and 1.08 V with best-case rppd, the vg2 sink
 MNS is 13 mV into triode at codes 0, 8 and 15. Both figures are from ``make crossings``, as recorded in
 ``signoff/pending``.
+
+The follower's span from code 0 to 15 also stays under 2 dB at every crossing, least at 1.64 dB with
+best-case rppd at ss, from ``signoff sim tools/crossings_buffer.toml follower`` at each crossing (README,
+Crossings).
