@@ -355,12 +355,12 @@ proc aruwa_bench::source_amplitude {dbm} {
     return [expr {sqrt(8.0 * 50.0 * 1e-3 * pow(10.0, $dbm / 10.0))}]
 }
 
-# uniform record of one vector of a transient, read back from wrdata
-proc aruwa_bench::record {session vector path} {
-    aruwa_ngspice::send $session "linearize $vector" "set wr_singlescale" "set wr_vecnames" \
-        "wrdata $path $vector"
-    set data [aruwa_measure::read_wrdata $path [list $vector]]
-    return [list [dict get $data time] [dict get $data $vector]]
+# uniform record of vectors of a transient, read back from wrdata as a
+# dict of time and each vector
+proc aruwa_bench::record {session vectors path} {
+    aruwa_ngspice::send $session "linearize [join $vectors]" "set wr_singlescale" "set wr_vecnames" \
+        "wrdata $path [join $vectors]"
+    return [aruwa_measure::read_wrdata $path $vectors]
 }
 
 # two tones from the operating point at the session's code, as the iip3
@@ -375,7 +375,9 @@ proc aruwa_bench::two_tone {session temp vdd path} {
     aruwa_ngspice::send $session "alterparam vdd=$vdd" "alterparam supply_start=$vdd" \
         "alterparam tone_low=$amplitude" "alterparam tone_high=$amplitude" reset "option temp=$temp" \
         {save v(p2)} $two_tone_run
-    lassign [record $session v(p2) $path] times values
+    set data [record $session v(p2) $path]
+    set times [dict get $data time]
+    set values [dict get $data v(p2)]
     lassign $two_tone_window start stop
     lassign $tones low high
     return [list $times $values [aruwa_measure::two_tone $times $values $low $high $two_tone_dbm $start $stop]]

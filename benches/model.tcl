@@ -6,21 +6,25 @@ namespace eval model {
     variable grid {ac lin 50 3.1e9 8e9}
     variable grid_points {0 3.1e9 29 6e9 49 8e9}
 
-    # single tone: a small drive, then a large one in phase from 2 ns, on
-    # a 2 ps grid, and the follower's at four codes
+    # single tones: a small and a large drive, each from the operating
+    # point, read over the same window, so that the start of the tone
+    # cancels and the slow bias states (Rb Cc is 10 ns) have not moved,
+    # as they cannot follow two tones' 100 MHz beat either
     variable large_dbm -25.0
     variable small_ratio 0.1
-    variable small_window {1e-9 2e-9}
-    variable large_window {2.5e-9 3.5e-9}
-    variable tone_run {tran 2p 3.5n 0 2p}
+    variable tone_window {1e-9 2e-9}
+    variable tone_run {tran 2p 2n 0 2p}
     variable compression_codes {0 5 10 15}
+
+    # largest difference of the model's single-tone compression at z and
+    # p2 from the transistors', as a part of theirs
+    variable compression_tolerance 0.1
 
     variable source_ohm 50.0
 
     variable sources {
-.param ac_source=1 ac_probe=0 tone_small=0 tone_large=0 tone_start=2n
-vsource ps ps_large dc 0 ac {ac_source} sin(0 {tone_small} 6e9 0 0)
-vsource_large ps_large 0 dc 0 sin(0 {tone_large} 6e9 {tone_start} 0)
+.param ac_source=1 ac_probe=0 tone=0
+vsource ps 0 dc 0 ac {ac_source} sin(0 {tone} 6e9 0 0)
 rsource ps p1 50 noisy=0
 cblock1 p1 pin 1n
 cblock2 rfout p2 1n
@@ -79,12 +83,6 @@ proc model::conditions {session temp vdd parameters args} {
 }
 
 # fundamental of one window over the drive's amplitude in it
-proc model::window_gain {times values window drive} {
-    variable tone
-    lassign $window start stop
-    set fundamental [aruwa_measure::tone $times $values $tone $start $stop]
-    return [expr {[dict get $fundamental magnitude] / $drive}]
-}
 
 # stage: the whole amplifier on transistors, with a probe at z
 proc model::stage_deck {} {
@@ -121,20 +119,19 @@ proc model::stage_small_signal {session temp vdd} {
 proc model::follower_deck {} {
     set circuit [string map [list @core [file join $aruwa_bench::root spice aruwa_core.spice]] {
 .include @core
-.param ac_z=1 ac_out=0 tone_small=0 tone_large=0 tone_start=2n
+.param ac_z=1 ac_out=0 tone=0
 xwell rfout 0 aruwa_well_rfout
 xbuffer z rfout vfollower 0 aruwa_buffer
 vfollower vfollower 0 dc {vdd}
 xdac rfout iref trim3 trim2 trim1 trim0 vdd 0 aruwa_dac
 xbias vdd vg1 vg2 iref vdd 0 aruwa_bias
-vz z z_large dc 0 ac {ac_z} sin(0 {tone_small} 6e9 0 0)
-vz_large z_large 0 dc 0 sin(0 {tone_large} 6e9 {tone_start} 0)
+vz z 0 dc 0 ac {ac_z} sin(0 {tone} 6e9 0 0)
 iprobe 0 rfout dc 0 ac {ac_out}
 cblock rfout port 1n
 rport port 0 50
 cmixer rfout 0 100f
 }]
-    return [aruwa_bench::block_deck model_follower {aruwa_dac aruwa_bias} $circuit]
+    return [aruwa_bench::block_deck model_follower {} $circuit]
 }
 
 proc model::follower_small_signal {session temp vdd} {
@@ -166,22 +163,32 @@ proc model::follower_small_signal {session temp vdd} {
     return $result
 }
 
-# compression of z at the trimmed code, as the gains of the small and
-# the large drive
-proc model::stage_compression {session code temp vdd} {
+# gains of vectors at the small and the large drive, each as a list of
+# {small large} in the order of the vectors
+proc model::tone_gains {session temp vdd parameters drive vectors name} {
+    variable tone
     variable tone_run
-    variable large_dbm
     variable small_ratio
-    variable small_window
-    variable large_window
-    set large [aruwa_bench::source_amplitude $large_dbm]
-    set small [expr {$large * $small_ratio}]
-    aruwa_ngspice::select $session $code
-    conditions $session $temp $vdd [list ac_source=1 ac_probe=0 tone_small=$small \
-        tone_large=[expr {$large - $small}]] {save v(xdut.xcore.z)} $tone_run
-    lassign [aruwa_bench::record $session v(xdut.xcore.z) [file join [aruwa_bench::corner DIR] stage_tone.txt]] times values
-    aruwa_ngspice::send $session {save all}
-    return [list [window_gain $times $values $small_window $small] [window_gain $times $values $large_window $large]]
+    variable tone_window
+    lassign $tone_window start stop
+    set gains [lrepeat [llength $vectors] {}]
+    foreach amplitude [list [expr {$drive * $small_ratio}] $drive] {
+        conditions $session $temp $vdd [list {*}$parameters tone=$amplitude] "save [join $vectors]" $tone_run
+        set data [aruwa_bench::record $session $vectors [file join [aruwa_bench::corner DIR] $name.txt]]
+        aruwa_ngspice::send $session {save all}
+        set index 0
+        foreach vector $vectors {
+            set fundamental [aruwa_measure::tone [dict get $data time] [dict get $data $vector] $tone $start $stop]
+            lset gains $index [list {*}[lindex $gains $index] [expr {[dict get $fundamental magnitude] / $amplitude}]]
+            incr index
+        }
+    }
+    return $gains
+}
+
+proc model::ratio {gains} {
+    lassign $gains small large
+    return [expr {$large / $small - 1.0}]
 }
 
 # noise referred to the source at 6 GHz, as a density in V/sqrt(Hz); a
@@ -202,22 +209,12 @@ proc model::noise_figure {density} {
 # the follower's compression, driven at z as the stage drives it at the
 # large tone
 proc model::follower_compression {session drive temp vdd} {
-    variable tone_run
     variable compression_codes
-    variable small_ratio
-    variable small_window
-    variable large_window
-    set small [expr {$drive * $small_ratio}]
     set ratios {}
     foreach code $compression_codes {
         aruwa_ngspice::select $session $code
-        conditions $session $temp $vdd [list ac_z=1 ac_out=0 tone_small=$small \
-            tone_large=[expr {$drive - $small}]] {save v(rfout)} $tone_run
-        lassign [aruwa_bench::record $session v(rfout) [file join [aruwa_bench::corner DIR] follower_tone.txt]] times values
-        aruwa_ngspice::send $session {save all}
-        set small_gain [window_gain $times $values $small_window $small]
-        set large_gain [window_gain $times $values $large_window $drive]
-        lappend ratios [expr {$large_gain / $small_gain - 1.0}]
+        lappend ratios [ratio [lindex [tone_gains $session $temp $vdd {ac_z=1 ac_out=0} $drive v(rfout) \
+            follower_tone] 0]]
     }
     return $ratios
 }
@@ -275,12 +272,15 @@ proc model::parameters {stage follower} {
     return $parameters
 }
 
-# the model in the fixture in place of the macro
+# the model in the fixture in place of the macro; in_noise, k3 and gm3_8
+# are parameters of the deck, as model_in_noise and so on, for alterparam
 proc model::model_deck {name parameters ports} {
     set card ".model aruwa_model aruwa_lna"
+    set deck_parameters {}
     dict for {key value} $parameters {
-        if {$key eq "in_noise"} {
-            append card " in_noise={model_in_noise}"
+        if {$key in {in_noise k3 gm3_8}} {
+            append card " $key={model_$key}"
+            lappend deck_parameters [format "model_%s=%.9g" $key $value]
         } else {
             append card [format " %s=%.9g" $key $value]
         }
@@ -290,8 +290,8 @@ proc model::model_deck {name parameters ports} {
     puts $channel "aruwa $name bench"
     puts $channel ".include [aruwa_bench::corner HEADER]"
     puts $channel ".include [file join $aruwa_bench::root spice surroundings.spice]"
-    if {[dict exists $parameters in_noise]} {
-        puts $channel [format ".param model_in_noise=%.9g" [dict get $parameters in_noise]]
+    if {[llength $deck_parameters] > 0} {
+        puts $channel ".param [join $deck_parameters]"
     }
     puts $channel ".subckt aruwa rfin rfout trim3 trim2 trim1 trim0 vdd vss"
     puts $channel "naruwa rfin rfout trim3 trim2 trim1 trim0 vdd vss aruwa_model"
@@ -358,11 +358,16 @@ aruwa_bench::run {
     set index [lsearch -real -exact [dict get $stage(corner) frequencies] $model::tone]
     set z_drive [expr {$large * [complex::abs [lindex [dict get $stage(corner) z_per_source] $index]]}]
     set input_current [expr {$large * [complex::abs [lindex [dict get $stage(corner) input_per_source] $index]]}]
-    lassign [model::stage_compression $stage_session $code $temp $vdd] small_gain large_gain
+    aruwa_ngspice::select $stage_session $code
+    lassign [model::tone_gains $stage_session $temp $vdd {ac_source=1 ac_probe=0} $large \
+        {v(xdut.xcore.z) v(p2)} stage_tone] stage_gains output_gains
+    set stage_ratio [model::ratio $stage_gains]
+    set output_ratio [model::ratio $output_gains]
     set fold_share [expr {[model_fit::fold_at $parameters(corner) $model::tone] / [dict get $parameters(corner) h0]}]
-    dict set parameters(corner) k3 [aruwa_measure::cubic_from_compression $small_gain $large_gain \
+    dict set parameters(corner) k3 [aruwa_measure::cubic_from_compression {*}$stage_gains \
         [expr {$input_current * $fold_share}]]
-    aruwa_bench::figure stage_compression_db [expr {20.0 * log10($large_gain / $small_gain)}]
+    aruwa_bench::figure stage_compression_db [expr {20.0 * log10(1.0 + $stage_ratio)}]
+    aruwa_bench::figure output_compression_db [expr {20.0 * log10(1.0 + $output_ratio)}]
 
     model::stamp {follower tones}
     set ratios [model::follower_compression $follower_session $z_drive $temp $vdd]
@@ -378,6 +383,41 @@ aruwa_bench::run {
     set law [model_fit::line_law [dict get $parameters(corner) dac_base] $model::compression_codes $cubics]
     dict set parameters(corner) gm3_8 [dict get $law at8]
     dict set parameters(corner) gm3_slope [dict get $law slope]
+
+    # in the amplifier z's mean reaches g through Cc and the follower
+    # expands where the block bench, driven from an ideal source, has it
+    # compress, so k3 and gm3_8 are set so that the model's single tone
+    # compresses z and p2 as the transistors' does. both are near linear
+    # in the two, so three points give the solution, and a fourth run
+    # holds the model to it
+    model::stamp {model tones}
+    set model_deck [model::model_deck model_tone $parameters(corner) $model::sources]
+    set model_session [aruwa_ngspice::start $model_deck -seed $seed -measure {echo unused}]
+    aruwa_ngspice::select $model_session $code
+    set vectors [list n.xdut.naruwa#z v(p2)]
+    set first_k3 [dict get $parameters(corner) k3]
+    set first_gm3 [dict get $parameters(corner) gm3_8]
+    set points {}
+    foreach {k3 gm3} [list $first_k3 $first_gm3 0 $first_gm3 $first_k3 0] {
+        set gains [model::tone_gains $model_session $temp $vdd [list model_k3=$k3 model_gm3_8=$gm3] $large \
+            $vectors model_tone]
+        lappend points [list $k3 $gm3 [model::ratio [lindex $gains 0]] [model::ratio [lindex $gains 1]]]
+    }
+    lassign [model_fit::two_terms $points $stage_ratio $output_ratio] k3 gm3
+    dict set parameters(corner) k3 $k3
+    dict set parameters(corner) gm3_8 $gm3
+    set gains [model::tone_gains $model_session $temp $vdd [list model_k3=$k3 model_gm3_8=$gm3] $large \
+        $vectors model_tone]
+    aruwa_ngspice::stop $model_session
+    foreach name {stage output} gain $gains {
+        set ratio [model::ratio $gain]
+        set wanted [set ${name}_ratio]
+        aruwa_bench::figure model_${name}_compression_db [expr {20.0 * log10(1.0 + $ratio)}]
+        if {abs($ratio - $wanted) > $model::compression_tolerance * abs($wanted)} {
+            error [format "the model compresses the %s by %.4f dB, the transistors by %.4f dB" $name \
+                [expr {20.0 * log10(1.0 + $ratio)}] [expr {20.0 * log10(1.0 + $wanted)}]]
+        }
+    }
 
     # input noise of the transistors at the trimmed code
     model::stamp {noise}

@@ -308,3 +308,41 @@ proc model_fit::worst_error {codes model transistors} {
     }
     return [dict create error $worst code $worst_code]
 }
+
+# a and b of two figures that are linear in a and b, from three points
+# {a b first second}, so that the figures reach their wanted values
+proc model_fit::two_terms {points first_wanted second_wanted} {
+    if {[llength $points] != 3} {
+        error "two terms need three points, got [llength $points]"
+    }
+    foreach point $points {
+        if {[llength $point] != 4} {
+            error "point '$point' is not {a b first second}"
+        }
+        foreach value $point {
+            if {![aruwa_trim::is_number $value]} {
+                error "point '$point' holds '$value', not a number"
+            }
+        }
+    }
+    set rows {}
+    foreach figure {2 3} {
+        set system {}
+        set values {}
+        foreach point $points {
+            lappend system [list 1.0 [lindex $point 0] [lindex $point 1]]
+            lappend values [lindex $point $figure]
+        }
+        lappend rows [aruwa_measure::solve $system $values]
+    }
+    lassign [lindex $rows 0] first_0 first_a first_b
+    lassign [lindex $rows 1] second_0 second_a second_b
+    set determinant [expr {$first_a * $second_b - $first_b * $second_a}]
+    if {$determinant == 0} {
+        error "the two figures do not depend on a and b apart"
+    }
+    set first [expr {$first_wanted - $first_0}]
+    set second [expr {$second_wanted - $second_0}]
+    return [list [expr {($first * $second_b - $first_b * $second) / $determinant}] \
+        [expr {($first_a * $second - $first * $second_a) / $determinant}]]
+}
