@@ -251,12 +251,15 @@ proc aruwa_measure::two_tone {times values f1 f2 pin_dbm start stop} {
         error "tones at $low and $high Hz put the lower product at $product_low Hz"
     }
 
-    lassign [tones $times $values [list $low $high $product_low $product_high] $start $stop] \
-        fundamental_low fundamental_high im3_low im3_high
+    # midway between the tones no product of any order falls, so that line
+    # is the record's floor, which the products must stand well above
+    set middle [expr {($low + $high) / 2.0}]
+    lassign [tones $times $values [list $low $high $product_low $product_high $middle] $start $stop] \
+        fundamental_low fundamental_high im3_low im3_high floor
     foreach amplitude [list $fundamental_low $fundamental_high $im3_low $im3_high] \
             frequency [list $low $high $product_low $product_high] {
-        if {$amplitude <= 0} {
-            error "output has no amplitude at $frequency Hz"
+        if {$amplitude <= 10.0 * $floor} {
+            error "output at $frequency Hz ($amplitude) is not above the floor midway between the tones ($floor)"
         }
     }
     set iip3_low [expr {$pin_dbm + ([db $fundamental_low] - [db $im3_low]) / 2}]

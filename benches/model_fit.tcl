@@ -5,7 +5,7 @@ namespace eval complex {}
 
 proc complex::make {re {im 0.0}} {
     foreach part [list $re $im] {
-        if {![string is double -strict $part]} {
+        if {![aruwa_trim::is_number $part]} {
             error "complex part '$part' is not a number"
         }
     }
@@ -74,6 +74,9 @@ proc model_fit::load_admittance {frequency} {
 proc model_fit::input_admittance {frequencies admittances reference} {
     if {[llength $frequencies] != [llength $admittances] || [llength $frequencies] < 2} {
         error "input admittance needs two or more frequencies, each with an admittance"
+    }
+    foreach admittance $admittances {
+        complex::make {*}$admittance
     }
     set index [lsearch -real -exact $frequencies $reference]
     if {$index < 0} {

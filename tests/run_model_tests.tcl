@@ -59,21 +59,22 @@ proc dbm_of {amplitude} {
     return [expr {10 * log10($amplitude ** 2 / 100.0 / 1e-3)}]
 }
 
-# two tones at 6 GHz, 10 MHz apart, so one beat period is 100 ns; 20 ps
-# keeps the third harmonic of the upper tone below half the sample rate
+# two tones at 6 GHz, 10 MHz apart, so two beat periods are 200 ns and
+# hold the line midway; 20 ps keeps the third harmonic of the upper tone
+# below half the sample rate
 set low_tone 6.00e9
 set high_tone 6.01e9
 set begin 1e-6
 set step 20e-12
 set window_start [expr {$begin + 250 * $step}]
-set window_stop [expr {$window_start + 100e-9}]
+set window_stop [expr {$window_start + 200e-9}]
 
 proc two_tone_of {a1 a3 amplitude {f1 ""} {f2 ""}} {
     if {$f1 eq ""} {
         set f1 $::low_tone
         set f2 $::high_tone
     }
-    lassign [record $::begin $::step 5500 [list cubic_two_tone $a1 $a3 $amplitude $::low_tone $::high_tone]] times values
+    lassign [record $::begin $::step 10500 [list cubic_two_tone $a1 $a3 $amplitude $::low_tone $::high_tone]] times values
     return [aruwa_measure::two_tone $times $values $f1 $f2 [dbm_of $amplitude] $::window_start $::window_stop]
 }
 
@@ -118,7 +119,7 @@ proc built_two_tone {im3_low im3_high f1 f2} {
     set lines [list 1.0 $::low_tone 0.2 0.5 $::high_tone -1.1 \
         $im3_low [expr {2 * $::low_tone - $::high_tone}] 2.0 \
         $im3_high [expr {2 * $::high_tone - $::low_tone}] -0.4]
-    lassign [record $::begin $::step 5500 [list tone_sum $lines]] times values
+    lassign [record $::begin $::step 10500 [list tone_sum $lines]] times values
     return [aruwa_measure::two_tone $times $values $f1 $f2 -30.0 $::window_start $::window_stop]
 }
 
@@ -146,7 +147,7 @@ check "two-tone IIP3 takes the worse side, lower product larger" {
 }
 
 check "two-tone window of half a beat fails" {
-    lassign [record $begin $step 5500 [list cubic_two_tone 3.0 -0.4 $drive $low_tone $high_tone]] times values
+    lassign [record $begin $step 10500 [list cubic_two_tone 3.0 -0.4 $drive $low_tone $high_tone]] times values
     fails {aruwa_measure::two_tone $times $values $low_tone $high_tone -30 $window_start [expr {$window_start + 50e-9}]} \
         "*6.01e+09 Hz, not a whole number*"
 }
@@ -318,7 +319,7 @@ check "input admittance of a known g, c and l, in any order" {
     }
     fails {model_fit::input_admittance {3.1e9 8e9} [lrange $admittances 0 1] 6e9} "*no admittance at the reference*"
     fails {model_fit::input_admittance $frequencies [lmap frequency $frequencies {list 0.02 0.01}] 6e9} "*no inductive part*"
-    fails {model_fit::input_admittance $frequencies [list {0.02 x} {0.02 0} {0.02 0}] 6e9} "*"
+    fails {model_fit::input_admittance $frequencies [list {0.02 x} {0.02 0} {0.02 0}] 6e9} "*'x' is not a number*"
 }
 
 check "fold of a known tank, and of a tank with no capacitance" {
@@ -424,6 +425,124 @@ check "worst gain error over codes given in both orders" {
     fails {model_fit::worst_error {0 1} {8.0} {8.0 8.1}} "*gain lists*"
     fails {model_fit::worst_error {0 1} {8.0 nan} {8.0 8.1}} "*not a number*"
     fails {model_fit::worst_error {} {} {}} "*gain lists*"
+}
+
+check "two tones with no third-order product fail" {
+    set lines [list 1.0 6.00e9 0.2 0.5 6.01e9 -1.1]
+    lassign [record 1e-6 20e-12 10500 [list tone_sum $lines]] times values
+    fails {aruwa_measure::two_tone $times $values 6.00e9 6.01e9 -30.0 1.005e-6 1.205e-6} "*not above the floor*"
+}
+
+check "source amplitude of an available power behind 50 ohm" {
+    source [file join $root benches aruwa_bench.tcl]
+    expect {[near [aruwa_bench::source_amplitude -30.0] 0.02 1e-12]} "amplitude [aruwa_bench::source_amplitude -30.0] at -30 dBm"
+    expect {[near [aruwa_bench::source_amplitude 0.0] [expr {sqrt(0.4)}] 1e-12]} "amplitude at 0 dBm"
+}
+
+# follower with cgs and co into a resistive load, by backward Euler with a
+# Newton step at each sample; the fundamental is read over two periods
+# after four
+proc follower_with_cgs {gm gm3 cgs co conductance drive frequency} {
+    set samples 400
+    set step [expr {1.0 / ($frequency * $samples)}]
+    set vo 0.0
+    set vz_old 0.0
+    set times {}
+    set values {}
+    for {set index 1} {$index <= 6 * $samples} {incr index} {
+        set time [expr {$index * $step}]
+        set vz [expr {$drive * cos(6.283185307179586 * $frequency * $time)}]
+        set vo_old $vo
+        for {set newton 0} {$newton < 20} {incr newton} {
+            set vgs [expr {$vz - $vo}]
+            set residual [expr {$gm * $vgs + $gm3 * $vgs ** 3 + $cgs * ($vz - $vz_old) / $step \
+                - $conductance * $vo - ($cgs + $co) * ($vo - $vo_old) / $step}]
+            set slope [expr {-$gm - 3 * $gm3 * $vgs ** 2 - $conductance - ($cgs + $co) / $step}]
+            set vo [expr {$vo - $residual / $slope}]
+        }
+        set vz_old $vz
+        if {$index > 4 * $samples} {
+            lappend times $time
+            lappend values $vo
+        }
+    }
+    # a sample at the window's end, which the sum leaves out, closes it
+    set start [lindex $times 0]
+    set stop [expr {$start + 2.0 / $frequency}]
+    lappend times $stop
+    lappend values $vo
+    return [expr {[dict get [aruwa_measure::tone $times $values $frequency $start $stop] magnitude] / $drive}]
+}
+
+check "follower cubic with cgs and a complex gain recovered from a simulated compression" {
+    set frequency 6e9
+    set w [model_fit::omega $frequency]
+    lassign {0.03 200e-15 300e-15 0.02} gm cgs co conductance
+    set gain [complex::div [list $gm [expr {$w * $cgs}]] \
+        [list [expr {$gm + $conductance}] [expr {$w * ($cgs + $co)}]]]
+    foreach gm3 {-0.08 0.08} {
+        set small [follower_with_cgs $gm $gm3 $cgs $co $conductance 0.005 $frequency]
+        set large [follower_with_cgs $gm $gm3 $cgs $co $conductance 0.05 $frequency]
+        set fit [model_fit::follower_cubic $frequency [expr {$large / $small - 1}] 0.05 $gm $cgs $gain]
+        expect {[near_ratio $fit $gm3 0.03]} "gm3 $fit, wanted $gm3"
+    }
+}
+
+# the compiled model's own cubic terms: a current into rfin passes the fold
+# unchanged when its tank is open, so z holds h0 c(x, k3) / gz, and rfout
+# the follower's response to z
+proc model_tones {osdi parameters amplitude} {
+    set deck [file join $::scratch model_tone.cir]
+    set record [file join $::scratch model_tone.txt]
+    set channel [open $deck w]
+    puts $channel "model cubic test
+.subckt aruwa rfin rfout trim3 trim2 trim1 trim0 vdd vss
+naruwa rfin rfout trim3 trim2 trim1 trim0 vdd vss aruwa_model
+.model aruwa_model aruwa_lna $parameters
+.ends aruwa
+iin 0 rfin dc 0 sin(0 $amplitude 6e9 0 0)
+xdut rfin rfout vdd vdd vdd vdd vdd 0 aruwa
+vdd vdd 0 1.2
+rload rfout 0 50
+.control
+set num_threads=1
+pre_osdi $osdi
+tran 0.5p 2n 0 0.5p
+linearize n.xdut.naruwa#z v(rfout)
+set wr_singlescale
+set wr_vecnames
+wrdata $record n.xdut.naruwa#z v(rfout)
+.endc
+.end"
+    close $channel
+    exec ngspice -b $deck >& [file join $::scratch model_tone.log]
+    set data [aruwa_measure::read_wrdata $record {n.xdut.naruwa#z v(rfout)}]
+    set gains {}
+    foreach vector {n.xdut.naruwa#z v(rfout)} {
+        set tone [aruwa_measure::tone [dict get $data time] [dict get $data $vector] 6e9 1e-9 2e-9]
+        lappend gains [expr {[dict get $tone magnitude] / $amplitude}]
+    }
+    return $gains
+}
+
+check "the compiled model compresses as its cubic terms say" {
+    set osdi [file join $scratch aruwa_lna.osdi]
+    exec openvaf [file join $root model aruwa_lna.va] -o $osdi >& [file join $scratch openvaf.log]
+    set open "lin=1 cin=0 cfold=0 lfold=1e3 h0=1 gz=0.02 cz=0 gm_exp=0 go8=0 cgs=0 cgd=0 co=0 gm8=0.03"
+    foreach k3 {-1e5 1e5} {
+        set drive [expr {sqrt(0.01 / (0.75 * abs($k3)))}]
+        lassign [model_tones $osdi "$open k3=$k3" [expr {$drive / 10}]] small
+        lassign [model_tones $osdi "$open k3=$k3" $drive] large
+        set fit [aruwa_measure::cubic_from_compression $small $large $drive]
+        expect {[near_ratio $fit $k3 0.03]} "k3 $fit, wanted $k3"
+    }
+    set gm3 -0.05
+    set drive 4e-4
+    lassign [model_tones $osdi "$open k3=0 gm3_8=$gm3" [expr {$drive / 10}]] - small
+    lassign [model_tones $osdi "$open k3=0 gm3_8=$gm3" $drive] - large
+    set gain [list [expr {0.03 / (0.03 + 0.02)}] 0.0]
+    set fit [model_fit::follower_cubic 6e9 [expr {$large / $small - 1}] [expr {50 * $drive}] 0.03 0.0 $gain]
+    expect {[near_ratio $fit $gm3 0.03]} "gm3 $fit, wanted $gm3"
 }
 
 summary
