@@ -314,6 +314,15 @@ proc model::gains {session codes temp vdd} {
     return $gains
 }
 
+# S21 at the band's edges and the largest S11 in it, at the session's code
+proc model::band {session temp vdd} {
+    set names {s21_3g1_db s21_8g_db s11_max_db}
+    set lines [conditions $session $temp $vdd {} {sp lin 50 3.1e9 8e9} {let s21 = db(S_2_1)} \
+        {let s11 = db(S_1_1)} {let s21_3g1_db = s21[0]} {let s21_8g_db = s21[49]} {let s11_max_db = vecmax(s11)} \
+        "print [join $names]"]
+    return [aruwa_bench::values $lines $names]
+}
+
 # the time of each step in the log, since the steps differ by corner
 proc model::stamp {what} {
     puts "[clock format [clock seconds] -format %T] $what"
@@ -466,13 +475,22 @@ aruwa_bench::run {
     set model_deck [model::model_deck model_corner $parameters(corner) $aruwa_bench::sparam_ports]
     set model_session [aruwa_ngspice::start $model_deck -seed $seed -measure {echo unused}]
     set model_gains [model::gains $model_session $aruwa_bench::all_codes $temp $vdd]
+    aruwa_ngspice::select $model_session $code
+    set model_band [model::band $model_session $temp $vdd]
     aruwa_ngspice::stop $model_session
 
     model::stamp {gains of the transistors}
     set transistor_deck [aruwa_bench::write_deck model_transistors $aruwa_bench::sparam_ports]
     set transistor_session [aruwa_ngspice::start $transistor_deck -seed $seed -measure {echo unused}]
     set transistor_gains [model::gains $transistor_session $aruwa_bench::all_codes $temp $vdd]
+    aruwa_ngspice::select $transistor_session $code
+    set transistor_band [model::band $transistor_session $temp $vdd]
     aruwa_ngspice::stop $transistor_session
+    foreach {source band} [list model $model_band transistors $transistor_band] {
+        dict for {name value} $band {
+            aruwa_bench::figure ${source}_$name $value
+        }
+    }
 
     foreach code_here $aruwa_bench::all_codes model_gain $model_gains transistor_gain $transistor_gains {
         puts [format "code %2d: model %.3f dB, transistors %.3f dB" $code_here $model_gain $transistor_gain]

@@ -256,7 +256,8 @@ trim3 to trim0, each pin being 1 above half of vdd.
        false operating points.
 
 The model has no DC levels of its own (rfin and rfout sit at 0 V in it) and draws no supply current. Its
-fit is exact at 6 GHz, and its band shape between 3.1 and 8 GHz is an approximation.
+fit is exact at 6 GHz, and its band shape between 3.1 and 8 GHz is an approximation, whose edges the table
+below sets beside those of the extracted cells.
 
 The model bench (``benches/model.tcl``, the bench ``model`` of ``signoff/aruwa.toml``) fits the parameters
 at each corner from block runs on the extracted cells, with aruwa_bias as its schematic, and nothing is
@@ -272,9 +273,13 @@ kept between benches.
   from the operating point, the gain into the fixture's load, the admittance at z, and the impedance at
   rfout with z held. These give gm, go, cgs, cgd and co at each code. dac_base comes from the line of tail
   currents, gm and go from power laws in t, and the capacitances are the means over the codes.
-- Single 6 GHz tones on the transistors, from the operating point, at -45 and -25 dBm of available power: the
-  whole amplifier at the trimmed code for k3 from the compression at z, and the follower at codes 0, 5, 10
-  and 15, driven as the stage drives z, for gm3 along the line in t.
+- Single 6 GHz tones on the transistors, each a run from the operating point read over 1 to 2 ns, at -45
+  and -25 dBm of available power. The follower's block at codes 0, 5, 10 and 15, driven as the stage drives
+  z, gives gm3 along the line in t. The whole amplifier at the trimmed code gives the compression of z and
+  of p2, and k3 and gm3_8 are then set so that the model's own single tone compresses z and p2 as the
+  transistors' does. In the amplifier the follower expands where its block alone compresses, because z's
+  mean reaches g through Cc (``doc/notes/model-follower-in-situ.md``). The bench stops when the model misses
+  either compression by more than a tenth.
 - Noise at 6 GHz on the transistors at the trimmed code, referred to the source, sets in_noise so that the
   model's NF at 6 GHz matches.
 
@@ -285,13 +290,11 @@ the extracted transistors at all 16 codes.
 
 .. include:: datasheet/model.rst
 
-The model's IIP3 is pessimistic. With the same two tones into the extracted transistors at tt and code 9,
-``make two-tone`` (``signoff sim tools/linearity.toml two_tone --corner tt``) reads -3.20 dBm, where the model
-reads -6.47 dBm (``signoff sim signoff/aruwa.toml model --corner tt``). The model takes the whole
-compression of a single tone at -25 dBm as its third-order term, and the transistors' two tones show less
-third-order product than that term gives. The cause was not traced further. The margin of the iip3 row is
-larger on the transistors than the model shows. These runs are outside CI, and no other corner was run on
-the transistors.
+With the same two tones into the extracted transistors at tt and code 9, ``make two-tone`` (``signoff sim
+tools/linearity.toml two_tone --corner tt``) reads an IIP3 of -3.20 dBm, and the model reads -3.18 dBm
+(``signoff sim signoff/aruwa.toml model --corner tt``). Both are read from 10 to 30 ns after the tones start,
+while the slow bias states have not settled. In a longer run outside the project's benches, later windows
+read the transistors up to 0.6 dB lower. No corner but tt was run on the transistors.
 
 Where the model's fit is weak, its figures say so. At ff_cold cin comes out negative, because cin and lin
 describe the imaginary part of the input admittance over the band rather than devices. The follower's laws

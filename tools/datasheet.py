@@ -509,7 +509,14 @@ MODEL_FIGURES = (
     ("gain6_error_code", "", "its code"),
     ("nf6_transistors_db", "dB", "NF at 6 GHz, extracted cells"),
     ("nf6_model_db", "dB", "NF at 6 GHz, model"),
-    ("stage_compression_db", "dB", "the stage's compression at -25 dBm"),
+    ("stage_compression_db", "dB", "compression of z at -25 dBm, extracted cells"),
+    ("output_compression_db", "dB", "compression of p2 at -25 dBm, extracted cells"),
+    ("model_s21_3g1_db", "dB", "S21 at 3.1 GHz, trimmed code, model"),
+    ("transistors_s21_3g1_db", "dB", "S21 at 3.1 GHz, trimmed code, extracted cells"),
+    ("model_s21_8g_db", "dB", "S21 at 8 GHz, trimmed code, model"),
+    ("transistors_s21_8g_db", "dB", "S21 at 8 GHz, trimmed code, extracted cells"),
+    ("model_s11_max_db", "dB", "largest S11, 3.1 to 8 GHz, model"),
+    ("transistors_s11_max_db", "dB", "largest S11, 3.1 to 8 GHz, extracted cells"),
 )
 
 

@@ -63,7 +63,7 @@ ss_hot, ss_cold and ff_cold, and a row marked open stands in `signoff/pending`.
 | S21 at 6 GHz after trim, 27 C and 1.2 V | 9 to 11 dB | 10.02 dB (code 9) | 9.78 dB at ss (code 15) | trim |
 | the same, 10 mismatch samples at tt | 9 to 11 dB | 9.95 to 10.05 dB | | trim |
 | S21 at 6 GHz at code 8, untrimmed | printed | 9.90 dB | 9.12 dB at ss | trim |
-| IIP3, two tones at 6 GHz, from the model | at least -10 dBm | -6.48 dBm (code 9) | -7.93 dBm at ss_cold (code 15) | model |
+| IIP3, two tones at 6 GHz, from the model | at least -10 dBm | -3.18 dBm (code 9) | -6.30 dBm at ss_hot (code 15) | model |
 | supply current, trimmed code | at most 14 mA | 11.07 mA | | supply |
 | model against transistors, 6 GHz, worst of 16 codes | at most 0.5 dB | 0.088 dB (code 15) | 0.167 dB at ss_hot (code 15) | model |
 | 6 GHz tone gain from power-up, code 8 | 7 to 13 dB | 9.87 dB | 7.83 dB at ss_hot | function |
@@ -146,9 +146,9 @@ of this case, and S21 at least 8.29 dB.
 and a third-order term in the stage and in the follower. The model bench (`benches/model.tcl`) fits its
 parameters at each corner from runs of the extracted stage in the whole amplifier, of the extracted
 follower with the DAC, and from single 6 GHz tones on both, then runs the trim search and a two-tone test
-on the model and compares its 6 GHz gain with the transistors' at all 16 codes. The model's IIP3 is
-pessimistic: a two-tone run on the extracted transistors at tt and code 9, outside CI, gave -3.2 dBm against
-the model's -6.5 dBm. The equations, the fit and the parameters at each corner are in `doc/datasheet.rst`.
+on the model and compares its 6 GHz gain with the transistors' at all 16 codes. Its IIP3 at tt is
+-3.18 dBm, and two tones into the extracted transistors at tt and code 9 (`make two-tone`, outside CI) read
+-3.20 dBm. The equations, the fit and the parameters at each corner are in `doc/datasheet.rst`.
 
 The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum over the
 corners and its source, and the main curves. `make datasheet` writes its plots and tables.

@@ -14,6 +14,7 @@ first circuit end with what the repaired design does instead.
 | [isolated-follower.md](isolated-follower.md) | aruwa_buffer's isolated p-well, the wells' junctions in aruwa_core |
 | [model-fold-shape.md](model-fold-shape.md) | the behavioural model's fold, model_agreement |
 | [model-tone-from-zero.md](model-tone-from-zero.md) | the model bench's single tones, iip3 |
+| [model-follower-in-situ.md](model-follower-in-situ.md) | the behavioural model's cubic terms, iip3 |
 | [model-false-operating-point.md](model-false-operating-point.md) | the behavioural model's cubic terms, model_agreement |
 | [dac-follower-fault.md](dac-follower-fault.md) | the DAC or follower fault, iip3 |
 | [gain-short-of-target.md](gain-short-of-target.md) | s21_band, first circuit |

@@ -8,3 +8,11 @@ parameter, supply_start, which is zero unless a bench sets it. The model bench s
 from the operating point that the ac runs use. The stage then compresses by 0.07 dB at -25 dBm at tt, and the
 follower by 0.08 dB at code 0. The runs also took 6 minutes at tt, most of it the follower at 16 codes on a 1 ps
 grid; the follower is now read at codes 0, 5, 10 and 15 on a 2 ps grid, and the whole bench takes 80 s at tt.
+
+A review then found that the large tone, started 2 ns into the small one, read +0.004 dB with a linear drive,
+because its own start had not died away, and that the mean of z and g keep moving for tens of nanoseconds
+after a tone starts. The small and the large tone are now two runs from the operating point, each read over
+1 to 2 ns, so that their starts cancel in the ratio and the slow bias states have not moved in either. Those
+states cannot follow two tones' 100 MHz beat either, so the early window stands for the products that the two
+tones make (model-follower-in-situ.md).
+
