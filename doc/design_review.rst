@@ -62,8 +62,10 @@ that now covers it. A case whose part is not built yet says so, and its row stan
      - The lowest tail current could not carry the output swing at the 1 dB compression point at ff_cold.
      - serious
      - Not fixed in this form. Code 0 carries 1.98 mA at typical, because a larger base current shrinks
-       the trim span (case 13). IIP3 at ff_cold and the low codes waits for the model.
-     - Row iip3, pending until the model is built.
+       the trim span (case 13). The model bench puts IIP3 at -3.39 dBm at ff_cold (code 4) and -6.30 dBm at
+       ss_hot, the least, and -3.40 dBm at ff_cold and code 0.
+     - Row iip3 (bench model), and the fault dac_reference_msb, which takes every DAC current to an eighth and
+       fails iip3 at ss_cold.
    * - 7
      - The follower bias ran out of supply at ss_cold, 1.08 V, code 15.
      - serious
@@ -75,8 +77,9 @@ that now covers it. A case whose part is not built yet says so, and its row stan
      - M2 left saturation at the compression point with worst-case rppd.
      - moderate
      - z sits at 0.44 V at tt, 0.42 V at ss_hot and 0.33 V at ss_cold, because I2 falls with worst-case
-       rppd. The swing at the compression point is not simulated yet.
-     - The model's compression runs, pending until the model is built.
+       rppd. The model bench's single tone at -25 dBm compresses z by 0.06 to 0.13 dB over the corners. A tone
+       at the compression point itself is not run.
+     - The model bench's single tones (stage_compression_db) and row iip3.
    * - 9
      - A tiny top step made good dice fail the search on a tester with 0.05 dB repeatability.
      - moderate
