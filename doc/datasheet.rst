@@ -67,7 +67,7 @@ Ports
      - Ground and substrate.
 
 The level at rfin is I1 of 5.09 mA at tt times the 14.0 ohm DC resistance of Ls, with I1 from the function
-bench in ``signoff run signoff/aruwa.toml`` at commit c3d95d2. No bench prints the DC level of rfout.
+bench in ``signoff run signoff/aruwa.toml`` at commit 4e714c6. No bench prints the DC level of rfout.
 
 Operating conditions
 --------------------
@@ -163,7 +163,7 @@ Figures
 -------
 
 Every row of the specification and every row of the project's own is listed below, from one whole run of
-``signoff run signoff/aruwa.toml`` made at commit c3d95d2. Rows after trim use the code that the trim
+``signoff run signoff/aruwa.toml`` made at commit 4e714c6. Rows after trim use the code that the trim
 search picks at the corner's process at 27 C and 1.2 V, and the corner's own temperature and supply then
 apply. The table is written by ``make datasheet`` (``tools/datasheet.py figures``).
 
@@ -352,13 +352,13 @@ These rows stand in ``signoff/pending``. Each figure is from the run named besid
      - 6.21 dB at ss_hot, 8 GHz, code 15
      - The DAC's output conductance and capacitance at rfout cost about 1.8 dB against an ideal sink in the
        fourth layout attempt. Five attempts and the analysis are in ``doc/notes/layout-parasitics.md``.
-     - ``signoff run signoff/aruwa.toml`` at c3d95d2
+     - ``signoff run signoff/aruwa.toml`` at 4e714c6
    * - s21_band_mismatch
      - the same, 10 mismatch samples at ss_hot and ss_cold
      - at least 7 dB
      - 6.06 dB at ss_hot, sample 5
      - The shortfall of s21_band with the mismatch spread on top.
-     - ``signoff run signoff/aruwa.toml`` at c3d95d2
+     - ``signoff run signoff/aruwa.toml`` at 4e714c6
    * - trim_reach
      - reach up and down from the typical die's code, less 1 dB and half the largest step
      - at least 0 dB
@@ -366,7 +366,7 @@ These rows stand in ``signoff/pending``. Each figure is from the run named besid
      - The typical die trims to code 9 with 0.50 dB of reach above it. The span of 2.32 dB at tt, which the
        steps at ss bound, is short of two reaches of 1 dB and half a step. Four attempts are in
        ``doc/notes/trim-reach.md``.
-     - ``signoff run signoff/aruwa.toml`` at c3d95d2
+     - ``signoff run signoff/aruwa.toml`` at 4e714c6
    * - follower_span
      - follower gain at 6 GHz, code 15 less code 0, at 27 C and 1.2 V, z driven from an ideal source
      - at least 2 dB
@@ -379,7 +379,7 @@ These rows stand in ``signoff/pending``. Each figure is from the run named besid
      - at least 6 dB
      - -2.97 dB at ss_hot
      - S21 falls past 8.5 GHz, where the Le section stops carrying the fold current.
-     - ``signoff run signoff/aruwa.toml`` at c3d95d2
+     - ``signoff run signoff/aruwa.toml`` at 4e714c6
 
 Two crossings of the ranges also miss the headroom that the plan asks of every device (50 mV over
 saturation). At ff, 125 C and 1.08 V with best-case rppd, M2 is 89 mV into triode, because I2 of 1.12 mA
