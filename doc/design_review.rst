@@ -8,7 +8,8 @@ branch. The first circuit was then read and simulated against the plan, which ga
 repair that followed, which moved beyond the plan, was read by a reviewer who had no part in it (cases 30
 on). A proposal to move M3 into an isolated p-well on rfout, with the well's junction modelled in aruwa_core
 and a larger DAC reference, was then read against the specification and the plan before it was drawn
-(cases 38 on). Its own figures are exploration runs on extracted netlists edited by hand. The junction
+(cases 38 on). The behavioural model and its bench were read by a reviewer who had no part in them, with
+their tests and one run of the model bench at tt (cases 54 on). Its own figures are exploration runs on extracted netlists edited by hand. The junction
 figures in those cases come from ngspice 45 decks of the kit's isolbox model alone (``xiso rfout rfout 0
 isolbox w=26u l=10u``, gmin of 1e-20, one thread), kept outside the project and called the isolbox decks
 below, and no bench of the project was run for them. Every finding is listed below with the run or figure
@@ -464,3 +465,57 @@ that now covers it. A case whose part is not built yet says so, and its row stan
      - None in the design. The substrate ring beside the box is tied to vss on a wide path, and the datasheet
        gives the coupling as an estimate.
      - Not covered yet.
+   * - 54
+     - The single tones that set k3 and gm3 were read 0.5 to 1.5 ns after a large tone started within a small
+       one. At tt and code 9 the compression of z then rose from 0.072 dB in that window to 0.148 dB by 60 ns,
+       and the model's IIP3 with k3 from the later windows fell from -6.47 to -8.52 dBm. The large tone's own
+       start read +0.004 dB with a linear drive.
+     - serious
+     - The small and the large tone are two runs from the operating point read over the same window, so their
+       starts cancel. The window stays early, because the states that move later (Rb and Cc, 10 ns) cannot
+       follow two tones' 100 MHz beat either. The model's two tones now read -3.18 dBm at tt against -3.20 dBm
+       on the transistors (doc/notes/model-tone-from-zero.md, doc/notes/model-follower-in-situ.md).
+     - Row iip3 (bench model) and ``make two-tone``.
+   * - 55
+     - Nothing held the model's nonlinearity. With both cubic terms at zero the model's two tones printed
+       +36.7 dBm from numerical noise, and a tanh scale of sqrt(-1/k) in place of sqrt(-1/(3k)) gave -1.74
+       dBm, and both would have met the row.
+     - serious
+     - The model bench stops when the model's single tone misses the transistors' compression of z or of p2
+       by more than a tenth, and the two-tone measurement fails when a product is not ten times the line
+       midway between the tones. A test compiles the model and recovers k3 and gm3 from its own compression.
+     - Row iip3 (bench model) and tests/run_model_tests.tcl.
+   * - 56
+     - A factor of 2 in the source amplitude, or a flipped sign of cgs in the follower's cubic, passed every
+       test; the first would have made the model's IIP3 6 dB optimistic.
+     - moderate
+     - Tests hold the amplitude of -30 dBm behind 50 ohm to 0.02 V, and recover gm3 from a follower with cgs
+       and a complex gain, integrated by backward Euler. Both slips now fail them.
+     - tests/run_model_tests.tcl.
+   * - 57
+     - k3 from z counted the follower's loading of z twice, since the transistors' z already carries it: the
+       model compressed z by 0.081 dB against 0.072 dB.
+     - minor
+     - k3 and gm3 at code 8 are set so that the model's single tone compresses z and p2 as the transistors'
+       does, from three points on which both are near linear.
+     - Row iip3 (bench model), model_stage_compression_db and model_output_compression_db.
+   * - 58
+     - The datasheet included a model table that no commit held, and its figure table still gave iip3 and
+       model_agreement as not built.
+     - moderate
+     - Both tables are written by ``make datasheet`` (``tools/datasheet.py figures`` and ``model``) from the
+       whole run at 4e714c6 and committed with the plots.
+     - doc/datasheet.rst and tests/run_datasheet_tests.py.
+   * - 59
+     - The model's follower deck included the DAC's and the bias's schematics after the netlist that already
+       defined them, so ngspice kept the extraction only by its first-definition rule.
+     - minor
+     - The deck includes the configuration's netlist alone.
+     - The model bench's follower deck.
+   * - 60
+     - The datasheet called the model's band shape an approximation without a figure. At tt and code 9 the
+       model reads 11.02 and 8.38 dB at 3.1 and 8 GHz against 12.05 and 8.17 dB on the transistors.
+     - minor
+     - The model bench prints S21 at the band's edges and the largest S11 for the model and the transistors at
+       the trimmed code, and the datasheet's model table gives them at every corner.
+     - doc/datasheet/model.rst.
