@@ -57,15 +57,15 @@ print gain6_db
     variable two_tone_dbm -30.0
     variable two_tone_window {10e-9 30e-9}
     variable two_tone_run {tran 2p 30n 0 2p}
-    variable two_tone_ports {
+    variable two_tone_ports [string map [list @low [lindex $tones 0] @high [lindex $tones 1]] {
 .param tone_low=0 tone_high=0
-vsource ps ps_high dc 0 ac 1 sin(0 {tone_low} 5.95e9 0 0)
-vsource_high ps_high 0 dc 0 sin(0 {tone_high} 6.05e9 0 0)
+vsource ps ps_high dc 0 ac 1 sin(0 {tone_low} @low 0 0)
+vsource_high ps_high 0 dc 0 sin(0 {tone_high} @high 0 0)
 rsource ps p1 50 noisy=0
 cblock1 p1 pin 1n
 cblock2 rfout p2 1n
 rload p2 0 50 noisy=0
-}
+}]
 
     # idle current from a transient, because an operating point can settle a
     # self-biased reference in a wrong state
@@ -180,6 +180,16 @@ proc aruwa_bench::trimmed_session {deck {measure sparam}} {
     aruwa_ngspice::select $session [dict get $result code]
     aruwa_ngspice::send $session "alterparam vdd=[corner VDD]"
     return [list $session $result]
+}
+
+# a rerun at temp and vdd, with the supply starting at vdd in a transient
+# and more parameters given as name=value pairs, then commands
+proc aruwa_bench::rerun {session temp vdd parameters args} {
+    set commands [list "alterparam vdd=$vdd" "alterparam supply_start=$vdd"]
+    foreach parameter $parameters {
+        lappend commands "alterparam $parameter"
+    }
+    return [aruwa_ngspice::send $session {*}$commands reset "option temp=$temp" {*}$args]
 }
 
 # commands that rerun the circuit at the corner's own temperature
@@ -355,27 +365,24 @@ proc aruwa_bench::source_amplitude {dbm} {
     return [expr {sqrt(8.0 * 50.0 * 1e-3 * pow(10.0, $dbm / 10.0))}]
 }
 
-# uniform record of vectors of a transient, read back from wrdata as a
-# dict of time and each vector
-proc aruwa_bench::record {session vectors path} {
-    aruwa_ngspice::send $session "linearize [join $vectors]" "set wr_singlescale" "set wr_vecnames" \
-        "wrdata $path [join $vectors]"
-    return [aruwa_measure::read_wrdata $path $vectors]
+# uniform record of vectors of a transient in NAME.dat in the run folder,
+# read back as a dict of time and each vector
+proc aruwa_bench::record {session vectors name} {
+    aruwa_ngspice::send $session "linearize [join $vectors]" {*}[curve_commands $name $vectors]
+    return [aruwa_measure::read_wrdata [file join [corner DIR] $name.dat] $vectors]
 }
 
 # two tones from the operating point at the session's code, as the iip3
 # of the output at p2 and its record; the supply starts at vdd, because
 # a transient takes its operating point at the sources' time-zero values
-proc aruwa_bench::two_tone {session temp vdd path} {
+proc aruwa_bench::two_tone {session temp vdd name} {
     variable tones
     variable two_tone_dbm
     variable two_tone_window
     variable two_tone_run
     set amplitude [source_amplitude $two_tone_dbm]
-    aruwa_ngspice::send $session "alterparam vdd=$vdd" "alterparam supply_start=$vdd" \
-        "alterparam tone_low=$amplitude" "alterparam tone_high=$amplitude" reset "option temp=$temp" \
-        {save v(p2)} $two_tone_run
-    set data [record $session v(p2) $path]
+    rerun $session $temp $vdd [list tone_low=$amplitude tone_high=$amplitude] {save v(p2)} $two_tone_run
+    set data [record $session v(p2) $name]
     set times [dict get $data time]
     set values [dict get $data v(p2)]
     lassign $two_tone_window start stop

@@ -72,18 +72,6 @@ proc model::grid_frequencies {} {
     return $frequencies
 }
 
-# a rerun at the conditions {temp vdd}, the search's or the corner's own,
-# with parameters given as name=value pairs
-proc model::conditions {session temp vdd parameters args} {
-    set commands [list "alterparam vdd=$vdd" "alterparam supply_start=$vdd"]
-    foreach parameter $parameters {
-        lappend commands "alterparam $parameter"
-    }
-    return [aruwa_ngspice::send $session {*}$commands reset "option temp=$temp" {*}$args]
-}
-
-# fundamental of one window over the drive's amplitude in it
-
 # stage: the whole amplifier on transistors, with a probe at z
 proc model::stage_deck {} {
     variable sources
@@ -96,12 +84,12 @@ proc model::stage_deck {} {
 
 proc model::stage_small_signal {session temp vdd} {
     variable grid
-    set driven [conditions $session $temp $vdd {ac_source=1 ac_probe=0} $grid {*}[grid_prints {
+    set driven [aruwa_bench::rerun $session $temp $vdd {ac_source=1 ac_probe=0} $grid {*}[grid_prints {
             input v.xdut.vsense_rfin#branch
             rfin v(rfin)
             z v(xdut.xcore.z)
         }]]
-    set probed [conditions $session $temp $vdd {ac_source=0 ac_probe=1} $grid {*}[grid_prints {zz v(xdut.xcore.z)}]]
+    set probed [aruwa_bench::rerun $session $temp $vdd {ac_source=0 ac_probe=1} $grid {*}[grid_prints {zz v(xdut.xcore.z)}]]
 
     set result [dict create frequencies [grid_frequencies]]
     foreach input [on_grid $driven input] rfin [on_grid $driven rfin] z [on_grid $driven z] \
@@ -139,7 +127,7 @@ proc model::follower_small_signal {session temp vdd} {
     set result [dict create]
     foreach code $aruwa_bench::all_codes {
         aruwa_ngspice::select $session $code
-        set driven [conditions $session $temp $vdd {ac_z=1 ac_out=0} \
+        set driven [aruwa_bench::rerun $session $temp $vdd {ac_z=1 ac_out=0} \
             op \
             {let tail_ma = -1e3*i(vfollower)} \
             {print tail_ma} \
@@ -149,7 +137,7 @@ proc model::follower_small_signal {session temp vdd} {
             {let input_re = real(-i(vz)/v(z))} \
             {let input_im = imag(-i(vz)/v(z))} \
             {print gain_re gain_im input_re input_im}]
-        set held [conditions $session $temp $vdd {ac_z=0 ac_out=1} \
+        set held [aruwa_bench::rerun $session $temp $vdd {ac_z=0 ac_out=1} \
             "ac lin 1 $tone $tone" \
             {let output_re = real(v(rfout))} \
             {let output_im = imag(v(rfout))} \
@@ -173,8 +161,8 @@ proc model::tone_gains {session temp vdd parameters drive vectors name} {
     lassign $tone_window start stop
     set gains [lrepeat [llength $vectors] {}]
     foreach amplitude [list [expr {$drive * $small_ratio}] $drive] {
-        conditions $session $temp $vdd [list {*}$parameters tone=$amplitude] "save [join $vectors]" $tone_run
-        set data [aruwa_bench::record $session $vectors [file join [aruwa_bench::corner DIR] $name.txt]]
+        aruwa_bench::rerun $session $temp $vdd [list {*}$parameters tone=$amplitude] "save [join $vectors]" $tone_run
+        set data [aruwa_bench::record $session $vectors $name]
         aruwa_ngspice::send $session {save all}
         set index 0
         foreach vector $vectors {
@@ -195,7 +183,7 @@ proc model::ratio {gains} {
 # noise analysis of one point leaves its density as the current plot
 proc model::input_noise {session temp vdd parameters} {
     variable tone
-    set lines [conditions $session $temp $vdd $parameters "noise v(p2) vsource lin 1 $tone $tone" \
+    set lines [aruwa_bench::rerun $session $temp $vdd $parameters "noise v(p2) vsource lin 1 $tone $tone" \
         {let input_noise = inoise_spectrum} {print input_noise}]
     return [dict get [aruwa_bench::values $lines input_noise] input_noise]
 }
@@ -221,19 +209,16 @@ proc model::follower_compression {session drive temp vdd} {
 
 # the output's lines around the two tones into 50 ohm, up to the
 # seventh order's, for the datasheet
-proc model::write_lines {times values path} {
+proc model::write_lines {times values} {
     lassign $aruwa_bench::two_tone_window start stop
     set frequencies {}
     for {set line 0} {$line < 8} {incr line} {
         lappend frequencies [expr {5.65e9 + 1e8 * $line}]
     }
     set amplitudes [aruwa_measure::tones $times $values $frequencies $start $stop]
-    set channel [open $path w]
-    puts $channel "frequency_hz output_dbm"
-    foreach frequency $frequencies amplitude $amplitudes {
-        puts $channel [format "%.6g %.4f" $frequency [aruwa_measure::dbm $amplitude 50.0]]
-    }
-    close $channel
+    aruwa_bench::write_curve model_two_tone {frequency_hz output_dbm} [lmap frequency $frequencies amplitude $amplitudes {
+        list $frequency [aruwa_measure::dbm $amplitude 50.0]
+    }]
 }
 
 # parameters of the model at one set of conditions from the two blocks
@@ -304,20 +289,16 @@ proc model::model_deck {name parameters ports} {
     return $path
 }
 
-proc model::gains {session codes temp vdd} {
-    set gains {}
-    foreach code $codes {
-        aruwa_ngspice::select $session $code
-        set lines [conditions $session $temp $vdd {} {sp lin 1 6e9 6e9} {let gain6_db = db(S_2_1)} {print gain6_db}]
-        lappend gains [dict get [aruwa_bench::values $lines gain6_db] gain6_db]
-    }
-    return $gains
+# S21 at 6 GHz at every code, at the corner's own temperature
+proc model::gains {session} {
+    return [lmap reading [aruwa_bench::read_codes $session $aruwa_bench::all_codes gain6_db \
+        $aruwa_bench::gain6_here] {lindex $reading 1}]
 }
 
 # S21 at the band's edges and the largest S11 in it, at the session's code
 proc model::band {session temp vdd} {
     set names {s21_3g1_db s21_8g_db s11_max_db}
-    set lines [conditions $session $temp $vdd {} {sp lin 50 3.1e9 8e9} {let s21 = db(S_2_1)} \
+    set lines [aruwa_bench::rerun $session $temp $vdd {} {sp lin 50 3.1e9 8e9} {let s21 = db(S_2_1)} \
         {let s11 = db(S_1_1)} {let s21_3g1_db = s21[0]} {let s21_8g_db = s21[49]} {let s11_max_db = vecmax(s11)} \
         "print [join $names]"]
     return [aruwa_bench::values $lines $names]
@@ -333,7 +314,6 @@ aruwa_bench::run {
     set temp [aruwa_bench::corner TEMP]
     set vdd [aruwa_bench::corner VDD]
     set seed [aruwa_bench::seed]
-    set directory [aruwa_bench::corner DIR]
     set same [expr {$temp == 27 && $vdd == 1.2}]
 
     # blocks at the search's conditions and at the corner's own
@@ -442,7 +422,6 @@ aruwa_bench::run {
     aruwa_ngspice::select $model_session $code
     set quiet [model::input_noise $model_session $temp $vdd {model_in_noise=0}]
     set noisy [model::input_noise $model_session $temp $vdd "model_in_noise=$unit"]
-    aruwa_ngspice::stop $model_session
     set excess [expr {$transistor_noise ** 2 - $quiet ** 2}]
     if {$excess <= 0 || $noisy <= $quiet} {
         error "the model cannot carry the input noise: transistors $transistor_noise, model $quiet and $noisy V/sqrt(Hz)"
@@ -455,17 +434,14 @@ aruwa_bench::run {
     aruwa_bench::figure code [dict get $result code]
     aruwa_bench::figure nf6_transistors_db [model::noise_figure $transistor_noise]
 
-    # noise figure and two tones on the model
+    # noise figure and two tones on the model, in the noise deck's session
     model::stamp {two tones}
-    set model_deck [model::model_deck model_two_tone $parameters(corner) $aruwa_bench::two_tone_ports]
-    set model_session [aruwa_ngspice::start $model_deck -seed $seed -measure {echo unused}]
-    aruwa_ngspice::select $model_session $code
-    aruwa_bench::figure nf6_model_db [model::noise_figure [model::input_noise $model_session $temp $vdd {}]]
-    set record [file join $directory two_tone.txt]
-    lassign [aruwa_bench::two_tone $model_session $temp $vdd $record] times values trimmed
-    model::write_lines $times $values [file join $directory model_two_tone.dat]
+    aruwa_bench::figure nf6_model_db [model::noise_figure [model::input_noise $model_session $temp $vdd \
+        "model_in_noise=[dict get $parameters(corner) in_noise]"]]
+    lassign [aruwa_bench::two_tone $model_session $temp $vdd two_tone] times values trimmed
+    model::write_lines $times $values
     aruwa_ngspice::select $model_session 0
-    lassign [aruwa_bench::two_tone $model_session $temp $vdd $record] - - lowest
+    lassign [aruwa_bench::two_tone $model_session $temp $vdd two_tone] - - lowest
     aruwa_ngspice::stop $model_session
     aruwa_bench::figure iip3_dbm [dict get $trimmed iip3_dbm]
     aruwa_bench::figure iip3_code0_dbm [dict get $lowest iip3_dbm]
@@ -474,7 +450,7 @@ aruwa_bench::run {
     model::stamp {gains of the model}
     set model_deck [model::model_deck model_corner $parameters(corner) $aruwa_bench::sparam_ports]
     set model_session [aruwa_ngspice::start $model_deck -seed $seed -measure {echo unused}]
-    set model_gains [model::gains $model_session $aruwa_bench::all_codes $temp $vdd]
+    set model_gains [model::gains $model_session]
     aruwa_ngspice::select $model_session $code
     set model_band [model::band $model_session $temp $vdd]
     aruwa_ngspice::stop $model_session
@@ -482,7 +458,7 @@ aruwa_bench::run {
     model::stamp {gains of the transistors}
     set transistor_deck [aruwa_bench::write_deck model_transistors $aruwa_bench::sparam_ports]
     set transistor_session [aruwa_ngspice::start $transistor_deck -seed $seed -measure {echo unused}]
-    set transistor_gains [model::gains $transistor_session $aruwa_bench::all_codes $temp $vdd]
+    set transistor_gains [model::gains $transistor_session]
     aruwa_ngspice::select $transistor_session $code
     set transistor_band [model::band $transistor_session $temp $vdd]
     aruwa_ngspice::stop $transistor_session

@@ -5,8 +5,7 @@ source [file join [file dirname [info script]] aruwa_bench.tcl]
 aruwa_bench::run {
     set deck [aruwa_bench::write_deck two_tone $aruwa_bench::two_tone_ports]
     lassign [aruwa_bench::trimmed_session $deck ac] session result
-    set record [file join [aruwa_bench::corner DIR] two_tone.txt]
-    lassign [aruwa_bench::two_tone $session [aruwa_bench::corner TEMP] [aruwa_bench::corner VDD] $record] \
+    lassign [aruwa_bench::two_tone $session [aruwa_bench::corner TEMP] [aruwa_bench::corner VDD] two_tone] \
         times values figures
     aruwa_ngspice::stop $session
 
