@@ -291,10 +291,13 @@ the extracted transistors at all 16 codes.
 .. include:: datasheet/model.rst
 
 With the same two tones into the extracted transistors at tt and code 9, ``make two-tone`` (``signoff sim
-tools/linearity.toml two_tone --corner tt``) reads an IIP3 of -3.20 dBm, and the model reads -3.18 dBm
-(``signoff sim signoff/aruwa.toml model --corner tt``). Both are read from 10 to 30 ns after the tones start,
-while the slow bias states have not settled. In a longer run outside the project's benches, later windows
-read the transistors up to 0.6 dB lower. No corner but tt was run on the transistors.
+tools/linearity.toml two_tone --corner tt``, at commit 70ae1a1) read an IIP3 of -3.20 dBm, and the model
+reads -3.18 dBm (``signoff sim signoff/aruwa.toml model --corner tt``). Both are read from 10 to 30 ns after
+the tones start, while the slow bias states have not settled. The transistors' run predates the check that
+each third-order product stands ten times above the line midway between the tones, and it fails that check
+now: its lower product is only 3.6 times that line, so its figure is uncertain by a similar amount. In a
+longer run outside the project's benches, later windows read the transistors up to 0.6 dB lower. No corner
+but tt was run on the transistors.
 
 Where the model's fit is weak, its figures say so. At ff_cold cin comes out negative, because cin and lin
 describe the imaginary part of the input admittance over the band rather than devices. The follower's laws

@@ -147,8 +147,11 @@ and a third-order term in the stage and in the follower. The model bench (`bench
 parameters at each corner from runs of the extracted stage in the whole amplifier, of the extracted
 follower with the DAC, and from single 6 GHz tones on both, then runs the trim search and a two-tone test
 on the model and compares its 6 GHz gain with the transistors' at all 16 codes. Its IIP3 at tt is
--3.18 dBm, and two tones into the extracted transistors at tt and code 9 (`make two-tone`, outside CI) read
--3.20 dBm. The equations, the fit and the parameters at each corner are in `doc/datasheet.rst`.
+-3.18 dBm, and two tones into the extracted transistors at tt and code 9 (`make two-tone` at commit 70ae1a1,
+outside CI) read -3.20 dBm. That run predates the two-tone measurement's check that each product stands ten
+times above the line midway between the tones, and it fails that check now: on the transistors the lower
+product is 3.6 times that line, because the record is not yet steady, so the -3.20 dBm is uncertain by about
+that much. The equations, the fit and the parameters at each corner are in `doc/datasheet.rst`.
 
 The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum over the
 corners and its source, and the main curves. `make datasheet` writes its plots and tables.
