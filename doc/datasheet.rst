@@ -295,7 +295,7 @@ tools/linearity.toml two_tone --corner tt``, at commit 70ae1a1) read an IIP3 of 
 reads -3.18 dBm (``signoff sim signoff/aruwa.toml model --corner tt``). Both are read from 10 to 30 ns after
 the tones start, while the slow bias states have not settled. The transistors' run predates the check that
 each third-order product stands ten times above the line midway between the tones, and it fails that check
-now: its lower product is only 3.6 times that line, so its figure is uncertain by a similar amount. In a
+now: its lower product is only 3.6 times that line, so its figure is uncertain by up to about 1.4 dB. In a
 longer run outside the project's benches, later windows read the transistors up to 0.6 dB lower. No corner
 but tt was run on the transistors.
 
