@@ -150,7 +150,7 @@ on the model and compares its 6 GHz gain with the transistors' at all 16 codes. 
 -3.18 dBm, and two tones into the extracted transistors at tt and code 9 (`make two-tone` at commit 70ae1a1,
 outside CI) read -3.20 dBm. That run predates the two-tone measurement's check that each product stands ten
 times above the line midway between the tones, and it fails that check now: on the transistors the lower
-product is 3.6 times that line, because the record is not yet steady, so the -3.20 dBm is uncertain by up to about
+product is 3.6 times that line, which points to a record that is not yet steady, so the -3.20 dBm is uncertain by up to about
 1.4 dB. The equations, the fit and the parameters at each corner are in `doc/datasheet.rst`.
 
 The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum over the
