@@ -2,6 +2,12 @@ source [file join [file dirname [info script]] aruwa_bench.tcl]
 
 # two tones into the extracted transistors at the trimmed code, as the
 # model bench runs them on the model
+
+# the transistors' bias moves for about 50 ns after the tones start, so the
+# record runs to 100 ns and is read over its last two beats
+set aruwa_bench::two_tone_run {tran 2p 100n 0 2p}
+set aruwa_bench::two_tone_window {60e-9 100e-9}
+
 aruwa_bench::run {
     set deck [aruwa_bench::write_deck two_tone $aruwa_bench::two_tone_ports]
     lassign [aruwa_bench::trimmed_session $deck ac] session result

@@ -290,14 +290,42 @@ the extracted transistors at all 16 codes.
 
 .. include:: datasheet/model.rst
 
-With the same two tones into the extracted transistors at tt and code 9, ``make two-tone`` (``signoff sim
-tools/linearity.toml two_tone --corner tt``, at commit 70ae1a1) read an IIP3 of -3.20 dBm, and the model
-reads -3.18 dBm (``signoff sim signoff/aruwa.toml model --corner tt``). Both are read from 10 to 30 ns after
-the tones start, while the slow bias states have not settled. The transistors' run predates the check that
-each third-order product stands ten times above the line midway between the tones, and it fails that check
-now: its lower product is only 3.6 times that line, so its figure is uncertain by up to about 1.4 dB. In a
-longer run outside the project's benches, later windows read the transistors up to 0.6 dB lower. No corner
-but tt was run on the transistors.
+The same two tones into the extracted transistors (``make two-tone``, ``signoff sim tools/linearity.toml
+two_tone --corner``, at commit de14bed with the settled window of ``doc/notes/two-tone-settling.md``) are read
+from 60 to 100 ns, because the transistors' bias moves for about 50 ns after the tones start. The model has no
+bias network and reads the same IIP3 from 10 to 30 ns as from 60 to 100 ns at tt, so the model bench reads the
+earlier window, and its figures below are those of the table above. The two sides of the transistors differ by
+up to 2.1 dB, which the model's cubic terms do not carry. The model's single figure lies between them at tt,
+ss_cold and ff_cold, and at ss_hot 0.06 dB below the lesser.
+
+.. list-table:: IIP3 at 6 GHz, model and extracted transistors
+   :header-rows: 1
+
+   * - corner
+     - code
+     - transistors, lower and upper side
+     - transistors
+     - model
+   * - tt
+     - 9
+     - -2.32 and -3.75 dBm
+     - -3.75 dBm
+     - -3.18 dBm
+   * - ss_hot
+     - 15
+     - -6.24 and -6.21 dBm
+     - -6.24 dBm
+     - -6.30 dBm
+   * - ss_cold
+     - 15
+     - -3.87 and -4.59 dBm
+     - -4.59 dBm
+     - -4.25 dBm
+   * - ff_cold
+     - 4
+     - -2.46 and -4.54 dBm
+     - -4.54 dBm
+     - -3.39 dBm
 
 Where the model's fit is weak, its figures say so. At ff_cold cin comes out negative, because cin and lin
 describe the imaginary part of the input admittance over the band rather than devices. The follower's laws

@@ -473,8 +473,9 @@ that now covers it. A case whose part is not built yet says so, and its row stan
      - serious
      - The small and the large tone are two runs from the operating point read over the same window, so their
        starts cancel. The window stays early, because the states that move later (Rb and Cc, 10 ns) cannot
-       follow two tones' 100 MHz beat either. The model's two tones now read -3.18 dBm at tt against -3.20 dBm
-       on the transistors (doc/notes/model-tone-from-zero.md, doc/notes/model-follower-in-situ.md).
+       follow two tones' 100 MHz beat either. The model's two tones now read -3.18 dBm at tt against -3.75 dBm
+       on the transistors, read once their bias has settled (doc/notes/model-tone-from-zero.md,
+       doc/notes/model-follower-in-situ.md, doc/notes/two-tone-settling.md).
      - Row iip3 (bench model) and ``make two-tone``.
    * - 55
      - Nothing held the model's nonlinearity. With both cubic terms at zero the model's two tones printed

@@ -142,16 +142,17 @@ of this case, and S21 at least 8.29 dB.
 
 ## Behavioural model
 
-`model/aruwa_lna.va`, compiled by OpenVAF, is a small-signal model of the macro with the pins of the macro
-and a third-order term in the stage and in the follower. The model bench (`benches/model.tcl`) fits its
-parameters at each corner from runs of the extracted stage in the whole amplifier, of the extracted
-follower with the DAC, and from single 6 GHz tones on both, then runs the trim search and a two-tone test
-on the model and compares its 6 GHz gain with the transistors' at all 16 codes. Its IIP3 at tt is
--3.18 dBm, and two tones into the extracted transistors at tt and code 9 (`make two-tone` at commit 70ae1a1,
-outside CI) read -3.20 dBm. That run predates the two-tone measurement's check that each product stands ten
-times above the line midway between the tones, and it fails that check now: on the transistors the lower
-product is 3.6 times that line, which points to a record that is not yet steady, so the -3.20 dBm is uncertain by up to about
-1.4 dB. The equations, the fit and the parameters at each corner are in `doc/datasheet.rst`.
+`model/aruwa_lna.va`, compiled by OpenVAF, is a small-signal model of the macro with the pins of the macro and
+a third-order term in the stage and in the follower. The model bench (`benches/model.tcl`) fits its parameters
+at each corner from runs of the extracted stage in the whole amplifier, of the extracted follower with the
+DAC, and from single 6 GHz tones on both, then runs the trim search and a two-tone test on the model and
+compares its 6 GHz gain with the transistors' at all 16 codes. Its IIP3 at tt is -3.18 dBm. The same two tones
+into the extracted transistors (`make two-tone`, read from 60 to 100 ns once their bias has settled) read
+-3.75 dBm at tt and code 9, and -6.24 dBm at ss_hot, where the model reads -6.30 dBm. These runs are outside
+CI, on commit de14bed with the settled window of doc/notes/two-tone-settling.md. The transistors' two sides
+differ by up to 2.1 dB, which the model's cubic terms do not carry, so the model reads up to 1.15 dB above the
+lesser of the two (at ff_cold). The equations, the fit and the parameters at each corner are in
+`doc/datasheet.rst`.
 
 The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum over the
 corners and its source, and the main curves. `make datasheet` writes its plots and tables.
@@ -432,7 +433,7 @@ not built yet.
 | `make layout-png` | a picture of every drawn cell in `doc/layout/` |
 | `make check` | the test command: the trim, bench measurement, model fit, datasheet and rule script tests, the layouts with their Magic DRC and rule script, then `signoff run` on every configuration in `signoff/` |
 | `make s11-single-wire` | S11 with one 1 nH bond wire in place of the double bond, at tt |
-| `make two-tone` | two tones at 5.95 and 6.05 GHz into the extracted transistors at tt and the trimmed code, the run that the model's IIP3 is set beside, outside CI |
+| `make two-tone` | two tones at 5.95 and 6.05 GHz into the extracted transistors at tt and the trimmed code, read from 60 to 100 ns, the run that the model's IIP3 is set beside, outside CI |
 | `make technique` | S21 with and without the Le-Ce band-pass section, at tt, on the schematic |
 | `make crossings` | the function, start-up and headroom benches and the three block benches at the crossings of the corners, the trim and block benches at sf and fs and the headroom bench at sf and fs cold, outside CI |
 | `make datasheet` | one named run each of the sparam and noise benches at the four corners, the trim bench at tt, ss, ff, sf and fs and the model bench at tt, then the plots of `doc/datasheet/` and its figure and model tables from the whole run that `make check` leaves, with `tools/datasheet.py` |

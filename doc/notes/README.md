@@ -17,6 +17,7 @@ first circuit end with what the repaired design does instead.
 | [model-follower-in-situ.md](model-follower-in-situ.md) | the behavioural model's cubic terms, iip3 |
 | [model-false-operating-point.md](model-false-operating-point.md) | the behavioural model's cubic terms, model_agreement |
 | [dac-follower-fault.md](dac-follower-fault.md) | the DAC or follower fault, iip3 |
+| [two-tone-settling.md](two-tone-settling.md) | the transistors' two tones, `make two-tone` |
 | [gain-short-of-target.md](gain-short-of-target.md) | s21_band, first circuit |
 | [noise-at-ss-hot.md](noise-at-ss-hot.md) | nf_band, first circuit |
 | [ce-at-y-flattened-the-top.md](ce-at-y-flattened-the-top.md) | Ce, the fold |
