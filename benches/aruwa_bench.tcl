@@ -360,9 +360,10 @@ proc aruwa_bench::code_figures {readings prefix unit} {
     return $steps
 }
 
-# peak voltage of a source behind 50 ohm with this available power
+# peak voltage of a source behind 50 ohm with this available power, twice
+# what it delivers into a matched load
 proc aruwa_bench::source_amplitude {dbm} {
-    return [expr {sqrt(8.0 * 50.0 * 1e-3 * pow(10.0, $dbm / 10.0))}]
+    return [expr {2.0 * [aruwa_measure::amplitude_of_dbm $dbm 50.0]}]
 }
 
 # uniform record of vectors of a transient in NAME.dat in the run folder,

@@ -355,8 +355,8 @@ aruwa_bench::run {
     set fold_share [expr {[model_fit::fold_at $parameters(corner) $model::tone] / [dict get $parameters(corner) h0]}]
     dict set parameters(corner) k3 [aruwa_measure::cubic_from_compression {*}$stage_gains \
         [expr {$input_current * $fold_share}]]
-    aruwa_bench::figure stage_compression_db [expr {20.0 * log10(1.0 + $stage_ratio)}]
-    aruwa_bench::figure output_compression_db [expr {20.0 * log10(1.0 + $output_ratio)}]
+    aruwa_bench::figure stage_compression_db [aruwa_measure::db [expr {1.0 + $stage_ratio}]]
+    aruwa_bench::figure output_compression_db [aruwa_measure::db [expr {1.0 + $output_ratio}]]
 
     model::stamp {follower tones}
     set ratios [model::follower_compression $follower_session $z_drive $temp $vdd]
@@ -401,10 +401,10 @@ aruwa_bench::run {
     foreach name {stage output} gain $gains {
         set ratio [model::ratio $gain]
         set wanted [set ${name}_ratio]
-        aruwa_bench::figure model_${name}_compression_db [expr {20.0 * log10(1.0 + $ratio)}]
+        aruwa_bench::figure model_${name}_compression_db [aruwa_measure::db [expr {1.0 + $ratio}]]
         if {abs($ratio - $wanted) > $model::compression_tolerance * abs($wanted)} {
             error [format "the model compresses the %s by %.4f dB, the transistors by %.4f dB" $name \
-                [expr {20.0 * log10(1.0 + $ratio)}] [expr {20.0 * log10(1.0 + $wanted)}]]
+                [aruwa_measure::db [expr {1.0 + $ratio}]] [aruwa_measure::db [expr {1.0 + $wanted}]]]
         }
     }
 
