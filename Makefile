@@ -71,6 +71,7 @@ pending:
 	@sed -e '/^[[:space:]]*$$/d' -e 's/^/  /' signoff/pending
 
 CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs ss_hot_bcs
+COLD_CROSSINGS := ss_cold_high ff_cold_low tt_cold_low tt_cold_high sf_cold fs_cold
 
 # shortest benches at the crossings of the ranges, outside CI; every case
 # runs, and the target fails at the end if any row missed
@@ -83,6 +84,11 @@ crossings: netlists model layout
 	done; \
 	for corner in sf fs; do signoff sim tools/crossings.toml trim --corner $$corner || status=1; done; \
 	for corner in sf_cold fs_cold; do signoff sim tools/crossings.toml headroom --corner $$corner || status=1; done; \
+	for corner in $(COLD_CROSSINGS); do \
+	    for bench in startup sparam; do \
+	        signoff sim tools/crossings.toml $$bench --corner $$corner || status=1; \
+	    done; \
+	done; \
 	for corner in $(CROSSINGS) sf fs; do \
 	    signoff sim tools/crossings_stage.toml stage --corner $$corner || status=1; \
 	    signoff sim tools/crossings_buffer.toml follower --corner $$corner || status=1; \

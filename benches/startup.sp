@@ -11,8 +11,8 @@ rload p2 0 50
 
 .control
 set num_threads=1
-save xdut.xcore.vg1 xdut.xcore.vg2 xdut.xcore.iref rfout l.xdut.xls.lcoil#branch
 let settle = vector(2)
+let release = vector(2)
 let ramps = vector(2)
 let ramps[0] = 10n
 let ramps[1] = 10u
@@ -21,6 +21,8 @@ while run < 2
   let ramp = const.ramps[const.run]
   alterparam ramp=$&ramp
   reset
+  save xdut.xcore.vg1 xdut.xcore.vg2 xdut.xcore.iref rfout l.xdut.xls.lcoil#branch
+  save @n.xdut.xcore.xbias.xmsu.nsg13_lv_nmos[ids] @n.xdut.xcore.xbias.xmpb.nsg13_lv_pmos[ids]
   let stop = ramp + 20u
   tran 10n $&stop uic
 
@@ -42,11 +44,21 @@ while run < 2
     let settled = 20u
   end
   let const.settle[const.run] = settled
+
+  * start-up current left in pgate once settled, against the reference branch
+  let start_current = abs(@n.xdut.xcore.xbias.xmsu.nsg13_lv_nmos[ids][last])
+  let branch_current = abs(@n.xdut.xcore.xbias.xmpb.nsg13_lv_pmos[ids][last])
+  if branch_current > 1n
+    let const.release[const.run] = 100*start_current/branch_current
+  else
+    let const.release[const.run] = 100
+  end
   let const.run = const.run + 1
 end
 let settle_fast_us = 1e6*settle[0]
 let settle_slow_us = 1e6*settle[1]
 let settle_us = vecmax(settle)*1e6
-print settle_us settle_fast_us settle_slow_us
+let release_pct = vecmax(release)
+print settle_us settle_fast_us settle_slow_us release_pct
 .endc
 .end
