@@ -3,6 +3,10 @@ namespace eval headroom {
     # devices are off in operation, so neither is held to the margin
     variable switch_gate {^(trim[0-3]|trim[0-3]_b)$}
     variable startup_devices {xbias.xmsp xbias.xmss xbias.xmsu}
+
+    # the cold boost's sense device sinks its branch in triode whenever
+    # the die is warm, which leaves the two diodes behind it without current
+    variable cold_boost_devices {xbias.xmnt xbias.xmne xbias.xmpe}
 }
 
 # instance name of each leaf cell inside aruwa_core
@@ -44,12 +48,16 @@ proc headroom::devices {netlist_text core_text} {
 proc headroom::exemption {device} {
     variable switch_gate
     variable startup_devices
+    variable cold_boost_devices
     lassign $device path model gate drain source
     if {[regexp $switch_gate [lindex [split $gate .] end]]} {
         return "switch"
     }
     if {$path in $startup_devices} {
         return "start-up"
+    }
+    if {$path in $cold_boost_devices} {
+        return "cold boost"
     }
     if {$drain eq $source} {
         return "dummy"

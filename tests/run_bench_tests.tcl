@@ -220,7 +220,8 @@ check "printed values: a garbled one fails" {
 }
 
 # headroom: a core of two cells, one with a switch, a dummy and a
-# continued line, the other with a start-up device and a resistor
+# continued line, the other with a start-up device, a device of the cold
+# boost and a resistor
 set headroom_core {
 .subckt aruwa_core a b vdd vss
 xone a b vdd vss cell_one
@@ -238,6 +239,7 @@ XM4 a b vdd vdd
 .ends
 .subckt aruwa_bias b vdd vss
 XMSU b vdd vss vss sg13_lv_nmos w=1u l=0.13u
+XMNT vdd b vss vss sg13_lv_nmos w=1u l=0.18u
 XR1 b vss vss rppd w=1u l=1u
 .ends
 }
@@ -245,13 +247,13 @@ XR1 b vss vss rppd w=1u l=1u
 check "headroom finds every MOS of the core's cells" {
     set devices [headroom::devices $headroom_cells $headroom_core]
     set paths [lmap device $devices {lindex $device 0}]
-    expect {$paths eq {xone.xm1 xone.xm2 xone.xm3 xone.xm4 xbias.xmsu}} "devices $paths"
+    expect {$paths eq {xone.xm1 xone.xm2 xone.xm3 xone.xm4 xbias.xmsu xbias.xmnt}} "devices $paths"
     expect {[headroom::probe [lindex $devices 3]] eq "@n.xdut.xcore.xone.xm4.nsg13_lv_pmos\[vsat\]"} "probe [headroom::probe [lindex $devices 3]]"
 }
 
-check "headroom exempts switches, start-up devices and dummies only" {
+check "headroom exempts switches, start-up devices, the cold boost and dummies only" {
     set reasons [lmap device [headroom::devices $headroom_cells $headroom_core] {headroom::exemption $device}]
-    expect {$reasons eq {{} switch dummy {} start-up}} "exemptions $reasons"
+    expect {$reasons eq {{} switch dummy {} start-up {cold boost}}} "exemptions $reasons"
 }
 
 check "headroom least margin, values in both orders" {

@@ -8,9 +8,18 @@ source [file join $root tools xschem_writer.tcl]
 set pmos_finger 8.0
 set pmos_length 1.0
 
+# micrometres; the reference's nmos and the start-up's release share its unit
+set nmos_finger 1.0
+set nmos_length 1.0
+
 proc mirror {name x y drain fingers} {
     global pmos_finger pmos_length
     mos pmos $name $x $y $drain pgate vdd [expr {$pmos_finger * $fingers}] $pmos_length $fingers
+}
+
+proc reference_nmos {name x y drain source fingers} {
+    global nmos_finger nmos_length
+    mos nmos $name $x $y $drain ngate $source [expr {$nmos_finger * $fingers}] $nmos_length $fingers
 }
 
 schematic_open [file join $root xschem $cell.sch] $generator
@@ -21,9 +30,9 @@ note -40 -300 "constant-gm reference, its resistor the same rppd as RL"
 mirror MPB 0 0 pgate 3
 note 80 -60 "1 um mirror, 4.5 uA a finger at tt"
 mirror MPA 300 0 ngate 3
-mos nmos MNA 0 400 ngate ngate vss 4.0 1.0 4
+reference_nmos MNA 0 400 ngate vss 4
 note 80 340 "1 um long, so the current rises with temperature; 4 um wide against mismatch"
-mos nmos MNB 300 400 pgate ngate r_top 16.0 1.0 16
+reference_nmos MNB 300 400 pgate r_top 16
 note 380 340 "four MNA, gm of MNA is 1/RREF"
 resistor RREF 300 700 r_top vss 0.5 13.4
 note 380 640 "7 kohm rppd"
@@ -32,9 +41,9 @@ capacitor CNA 0 700 ngate vss 10.0
 # start-up
 note 1000 -300 "start-up"
 mos pmos MSP 1000 0 startup vss vdd 0.15 10.0 1
-note 1080 -60 "weak pull-up, under 1 uA"
-mos nmos MSS 1000 400 startup ngate vss 2.0 0.13 1
-note 1080 340 "turns the start-up off once ngate is up"
+note 1080 -60 "weak pull-up, 0.3 to 1.1 uA"
+reference_nmos MSS 1000 400 startup vss 8
+note 1080 340 "two MNA, so it sinks over 20 times MSP's current once the reference runs"
 mos nmos MSU 1300 400 pgate startup vss 0.5 0.13 1
 note 1380 340 "pulls pgate down while the reference is off"
 capacitor CSU 1300 0 startup vdd 5.0
@@ -69,6 +78,20 @@ note 3780 340 "4.5 x MND, 61 uA sets I2 near 1 mA"
 resistor RF2 4300 400 vg2_replica vg2 0.5 19.19
 capacitor CF2 4300 700 vg2 vss 20.0
 note 4380 340 "vg2 noise filter"
+
+# cold boost of iref
+note 4800 -300 "cold boost of iref"
+mirror MPC 4800 0 cold 3
+note 4880 -60 "one reference current into the sense node"
+mos nmos MNT 4800 400 cold ngate vss 18.0 0.18 9
+note 4880 340 "0.18 um at ngate, so its threshold rises in the cold past what ngate holds; below about 10 C at ss and -10 C at tt it no longer sinks all of MPC"
+mos nmos MNE 5300 400 cold cold vss [expr {$nmos_finger * 2}] $nmos_length 2
+note 5380 340 "takes what MNT leaves"
+mos nmos MNF 5600 400 boost cold vss [expr {$nmos_finger * 10}] $nmos_length 10
+note 5680 340 "five MNE"
+mos pmos MPE 5600 0 boost boost vdd [expr {$pmos_finger * 2}] $pmos_length 2
+mos pmos MPF 5900 0 iref boost vdd [expr {$pmos_finger * 2}] $pmos_length 2
+note 5980 -60 "adds 38% to iref at ss_cold and 18% at tt, -40 C, 1.08 V"
 schematic_close
 
 symbol_write [file join $root xschem $cell.sym] $ports {} {
