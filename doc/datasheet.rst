@@ -26,7 +26,11 @@ current towards the upper band edge. The source follower M3 drives rfout, and th
 its sink, so the follower's gain follows the trim code.
 
 The bias is a constant-gm reference whose resistor is the same rppd as RL. M1, M2 and the DAC are fed
-through replicas at their own current density, so gm times RL holds over temperature.
+through replicas at their own current density, so gm times RL holds over temperature. Its start-up lets go
+once the reference runs, leaving under 0.001% of the reference current at every corner. Below about 10 C
+at ss and -10 C at tt a cold boost adds to the DAC's reference current (38% at ss_cold), because the slow
+die at 1.08 V needs more follower current in the cold than the constant-gm law gives. At 27 C and at ss_hot
+it adds under 0.1%.
 
 The follower's gate is biased at vdd through Rb (10 kohm) rather than near 0.85 V. rfout then sits one
 gate-source voltage of M3 below the supply, and the DAC keeps every millivolt that M3 does not need at
@@ -67,7 +71,7 @@ Ports
      - Ground and substrate.
 
 The level at rfin is I1 of 5.09 mA at tt times the 14.0 ohm DC resistance of Ls, with I1 from the function
-bench in ``signoff run signoff/aruwa.toml`` at commit 4e714c6. No bench prints the DC level of rfout.
+bench in ``signoff run signoff/aruwa.toml`` at commit c6144aa. No bench prints the DC level of rfout.
 
 Operating conditions
 --------------------
@@ -163,7 +167,7 @@ Figures
 -------
 
 Every row of the specification and every row of the project's own is listed below, from one whole run of
-``signoff run signoff/aruwa.toml`` made at commit 4e714c6. Rows after trim use the code that the trim
+``signoff run signoff/aruwa.toml`` made at commit c6144aa. Rows after trim use the code that the trim
 search picks at the corner's process at 27 C and 1.2 V, and the corner's own temperature and supply then
 apply. The table is written by ``make datasheet`` (``tools/datasheet.py figures``).
 
@@ -291,12 +295,13 @@ the extracted transistors at all 16 codes.
 .. include:: datasheet/model.rst
 
 The same two tones into the extracted transistors (``make two-tone``, ``signoff sim tools/linearity.toml
-two_tone --corner``, at commit de14bed with the settled window of ``doc/notes/two-tone-settling.md``) are read
-from 60 to 100 ns, because the transistors' bias moves for about 50 ns after the tones start. The model has no
+two_tone --corner``, at tt and ss_hot at commit de14bed with the settled window of
+``doc/notes/two-tone-settling.md``, at ss_cold and ff_cold at commit c6144aa) are read from 60 to 100 ns, because the transistors' bias moves for about 50 ns after the tones start. The model has no
 bias network and reads the same IIP3 from 10 to 30 ns as from 60 to 100 ns at tt, so the model bench reads the
 earlier window, and its figures below are those of the table above. The two sides of the transistors differ by
-up to 2.1 dB, which the model's cubic terms do not carry. The model's single figure lies between them at tt,
-ss_cold and ff_cold, and at ss_hot 0.06 dB below the lesser.
+up to 3.4 dB, which the model's cubic terms do not carry. The model's single figure lies between them at tt,
+above both at ss_cold and ff_cold (1.09 and 3.57 dB above the lesser), and at ss_hot 0.06 dB below the
+lesser.
 
 .. list-table:: IIP3 at 6 GHz, model and extracted transistors
    :header-rows: 1
@@ -318,14 +323,14 @@ ss_cold and ff_cold, and at ss_hot 0.06 dB below the lesser.
      - -6.30 dBm
    * - ss_cold
      - 15
-     - -3.87 and -4.59 dBm
-     - -4.59 dBm
-     - -4.25 dBm
+     - -4.91 and -5.30 dBm
+     - -5.30 dBm
+     - -4.21 dBm
    * - ff_cold
      - 4
-     - -2.46 and -4.54 dBm
-     - -4.54 dBm
-     - -3.39 dBm
+     - -1.42 and -4.85 dBm
+     - -4.85 dBm
+     - -1.28 dBm
 
 Where the model's fit is weak, its figures say so. At ff_cold cin comes out negative, because cin and lin
 describe the imaginary part of the input admittance over the band rather than devices. The follower's laws
@@ -383,13 +388,13 @@ These rows stand in ``signoff/pending``. Each figure is from the run named besid
      - 6.21 dB at ss_hot, 8 GHz, code 15
      - The DAC's output conductance and capacitance at rfout cost about 1.8 dB against an ideal sink in the
        fourth layout attempt. Five attempts and the analysis are in ``doc/notes/layout-parasitics.md``.
-     - ``signoff run signoff/aruwa.toml`` at 4e714c6
+     - ``signoff run signoff/aruwa.toml`` at c6144aa
    * - s21_band_mismatch
      - the same, 10 mismatch samples at ss_hot and ss_cold
      - at least 7 dB
      - 6.06 dB at ss_hot, sample 5
      - The shortfall of s21_band with the mismatch spread on top.
-     - ``signoff run signoff/aruwa.toml`` at 4e714c6
+     - ``signoff run signoff/aruwa.toml`` at c6144aa
    * - trim_reach
      - reach up and down from the typical die's code, less 1 dB and half the largest step
      - at least 0 dB
@@ -397,7 +402,7 @@ These rows stand in ``signoff/pending``. Each figure is from the run named besid
      - The typical die trims to code 9 with 0.50 dB of reach above it. The span of 2.32 dB at tt, which the
        steps at ss bound, is short of two reaches of 1 dB and half a step. Four attempts are in
        ``doc/notes/trim-reach.md``.
-     - ``signoff run signoff/aruwa.toml`` at 4e714c6
+     - ``signoff run signoff/aruwa.toml`` at c6144aa
    * - follower_span
      - follower gain at 6 GHz, code 15 less code 0, at 27 C and 1.2 V, z driven from an ideal source
      - at least 2 dB
@@ -410,13 +415,18 @@ These rows stand in ``signoff/pending``. Each figure is from the run named besid
      - at least 6 dB
      - -2.97 dB at ss_hot
      - S21 falls past 8.5 GHz, where the Le section stops carrying the fold current.
-     - ``signoff run signoff/aruwa.toml`` at 4e714c6
+     - ``signoff run signoff/aruwa.toml`` at c6144aa
 
 Two crossings of the ranges also miss the headroom that the plan asks of every device (50 mV over
 saturation). At ff, 125 C and 1.08 V with best-case rppd, M2 is 89 mV into triode, because I2 of 1.12 mA
 through the best-case RL puts z too close to y. At ss, 125 C and 1.08 V with best-case rppd, the vg2 sink
 MNS is 13 mV into triode at codes 0, 8 and 15. Both figures are from ``make crossings``, as recorded in
 ``signoff/pending``.
+
+At -40 C and 1.08 V the die of every crossing meets 7 dB in the band, but mismatch samples at ff, fs and tt
+reach 6.81, 6.87 and 6.96 dB, because the cold boost is weakest at fast and typical dice. These figures are
+from ``make crossings`` at commit c6144aa, as recorded in ``signoff/pending``
+(``doc/notes/startup-release-at-cold.md``).
 
 The follower's span from code 0 to 15 also stays under 2 dB at every crossing, least at 1.64 dB with
 best-case rppd at ss, from ``signoff sim tools/crossings_buffer.toml follower`` at each crossing (README,

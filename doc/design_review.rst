@@ -520,3 +520,9 @@ that now covers it. A case whose part is not built yet says so, and its row stan
      - The model bench prints S21 at the band's edges and the largest S11 for the model and the transistors at
        the trimmed code, and the datasheet's model table gives them at every corner.
      - doc/datasheet/model.rst.
+   * - 61
+     - At -40 C MSS could not beat MSP, so MSU sank 21% of the reference current at ss_cold, where S21
+       met only through it.
+     - moderate
+     - MSS is two MNA, and a cold boost of iref holds S21.
+     - Row startup_release, fault startup_release_weak.

@@ -30,6 +30,14 @@ The bias is a constant-gm reference whose resistor is the same rppd as RL. Its c
 holds over temperature. M1's replica carries 25 times the DC drop of Ls and M2's replica is fed from x through
 15 times that of Le, so that both gate biases are referred to the node that the device's source sits on.
 
+The start-up pulls pgate down through MSU while the reference is off. MSS, twice MNA on ngate, then pulls the
+start-up node down against the weak pull-up MSP, and once settled MSU carries under 0.001% of the reference
+branch's current at every corner. The slow die at 1.08 V needs more follower current in the cold than the
+constant-gm law gives, so a cold boost adds to iref alone. MNT, 0.18 um long on ngate, sinks one reference
+current from MPC whole while the die is warm. Its threshold rises in the cold faster than ngate, and what it
+leaves returns five times over to iref, 38% more at ss_cold and 18% at tt, 1.08 V, -40 C. At 27 C and at
+ss_hot it adds under 0.1%, so neither the trim nor the hot corner sees it (doc/notes/startup-release-at-cold.md).
+
 M3 sits in a p-well isolated by a deep n-well, and both wells are tied to rfout, so M3 has no body effect
 and the p-well's junction carries no signal. Magic's extraction gives no capacitance from a well to the
 substrate, so aruwa_core models the junctions of M2's n-well on y and of M3's deep n-well on rfout with the
@@ -48,26 +56,26 @@ edge (doc/notes/layout-parasitics.md).
 
 ## Results
 
-Every figure below is from `signoff run signoff/aruwa.toml` (signoff 1.6c), the run of `make check`, with
-aruwa_stage, aruwa_buffer and aruwa_dac extracted and aruwa_bias as its schematic. Rows after trim use the
-code that the trim search picks at the corner's process at 27 C and 1.2 V. The worst corner is over tt,
-ss_hot, ss_cold and ff_cold, and a row marked open stands in `signoff/pending`.
+Every figure below is from `signoff run signoff/aruwa.toml` (signoff 1.6c), the run of `make check` at commit
+c6144aa, with aruwa_stage, aruwa_buffer and aruwa_dac extracted and aruwa_bias as its schematic. Rows after
+trim use the code that the trim search picks at the corner's process at 27 C and 1.2 V. The worst corner is
+over tt, ss_hot, ss_cold and ff_cold, and a row marked open stands in `signoff/pending`.
 
 | figure | limit | at tt | worst corner | bench |
 |---|---|---|---|---|
 | S21, 3.1 to 8 GHz, after trim | at least 7 dB | 8.17 dB | 6.21 dB at ss_hot, open | sparam |
 | the same, 10 mismatch samples at ss_hot and ss_cold | at least 7 dB | | 6.06 dB at ss_hot, open | sparam |
-| S11, 3.1 to 8 GHz, after trim | at most -7 dB | -9.37 dB | -7.72 dB at ff_cold | sparam |
+| S11, 3.1 to 8 GHz, after trim | at most -7 dB | -9.37 dB | -8.52 dB at ff_cold | sparam |
 | NF, 3.1 to 8 GHz, after trim | at most 5 dB | 3.26 dB | 4.69 dB at ss_hot | noise |
 | Rollett K, 0.5 to 20 GHz, all 16 codes | above 1 | 89 | 73 at ss_hot | stability |
 | S21 at 6 GHz after trim, 27 C and 1.2 V | 9 to 11 dB | 10.02 dB (code 9) | 9.78 dB at ss (code 15) | trim |
 | the same, 10 mismatch samples at tt | 9 to 11 dB | 9.95 to 10.05 dB | | trim |
 | S21 at 6 GHz at code 8, untrimmed | printed | 9.90 dB | 9.12 dB at ss | trim |
 | IIP3, two tones at 6 GHz, from the model | at least -10 dBm | -3.18 dBm (code 9) | -6.30 dBm at ss_hot (code 15) | model |
-| supply current, trimmed code | at most 14 mA | 11.07 mA | | supply |
+| supply current, trimmed code | at most 14 mA | 11.08 mA | | supply |
 | model against transistors, 6 GHz, worst of 16 codes | at most 0.5 dB | 0.088 dB (code 15) | 0.167 dB at ss_hot (code 15) | model |
 | 6 GHz tone gain from power-up, code 8 | 7 to 13 dB | 9.87 dB | 7.83 dB at ss_hot | function |
-| settling after a supply ramp | at most 10 us | 0.69 us | 1.22 us at ss_cold | startup |
+| settling after a supply ramp | at most 10 us | 0.71 us | 1.31 us at ss_cold | startup |
 | S21, 3.1 to 10.6 GHz (stretch) | at least 6 dB | -1.16 dB | -2.97 dB at ss_hot | sparam |
 | NF at typical (stretch) | at most 4 dB | 3.26 dB | | noise |
 
@@ -82,14 +90,15 @@ The project's own rows, in the same run:
 | least rise of the gain with code up to the trimmed code | at least 0 dB | 0.118 dB | 0.020 dB at ss_hot | sparam |
 | least margin over saturation, codes 0, 8 and 15 | at least 50 mV | 178 mV | 55 mV at ss_hot, a DAC cell at code 15 | headroom |
 | loop gain of the reference, 1 kHz to 10 GHz | at most -3 dB | -5.9 dB | -5.7 dB at ss_hot | loop |
+| start-up device's current after settling, against the reference branch | at most 1% | 0.00006% | 0.0003% at ss_hot | startup |
 
 The same benches on the schematic netlists of all four cells (`signoff sim signoff/aruwa.toml BENCH --corner
-CORNER --schematic`), beside the extracted figures:
+CORNER --schematic --samples 0`, at commit c6144aa), beside the extracted figures:
 
 | figure | schematic, tt | schematic, worst | extracted, tt | extracted, worst |
 |---|---|---|---|---|
 | S21, 3.1 to 8 GHz | 9.09 dB (code 3) | 7.70 dB at ss_hot (code 7) | 8.17 dB (code 9) | 6.21 dB at ss_hot (code 15) |
-| S11, 3.1 to 8 GHz | -9.43 dB | -7.79 dB at ff_cold | -9.37 dB | -7.72 dB at ff_cold |
+| S11, 3.1 to 8 GHz | -9.43 dB | -8.60 dB at ff_cold | -9.37 dB | -8.52 dB at ff_cold |
 | NF, 3.1 to 8 GHz | 3.29 dB | 4.46 dB at ss_hot | 3.26 dB | 4.69 dB at ss_hot |
 
 On the schematic every binding row but the model's was met. The drawn cells move the typical die from code
@@ -105,8 +114,8 @@ The function bench measures these operating points from the extracted circuit at
 |---|---|---|
 | tt | 5.09 mA | 0.90 mA |
 | ss_hot | 5.67 mA | 0.84 mA |
-| ss_cold | 4.81 mA | 0.69 mA |
-| ff_cold | 5.94 mA | 1.16 mA |
+| ss_cold | 3.13 mA | 0.53 mA |
+| ff_cold | 4.97 mA | 1.05 mA |
 
 The noise bench prints each device group's share of F - 1 at the frequency where NF is worst, from the
 extracted circuit at the trimmed code:
@@ -149,9 +158,10 @@ DAC, and from single 6 GHz tones on both, then runs the trim search and a two-to
 compares its 6 GHz gain with the transistors' at all 16 codes. Its IIP3 at tt is -3.18 dBm. The same two tones
 into the extracted transistors (`make two-tone`, read from 60 to 100 ns once their bias has settled) read
 -3.75 dBm at tt and code 9, and -6.24 dBm at ss_hot, where the model reads -6.30 dBm. These runs are outside
-CI, on commit de14bed with the settled window of doc/notes/two-tone-settling.md. The transistors' two sides
-differ by up to 2.1 dB, which the model's cubic terms do not carry, so the model reads up to 1.15 dB above the
-lesser of the two (at ff_cold). The equations, the fit and the parameters at each corner are in
+CI, at tt and ss_hot on commit de14bed with the settled window of doc/notes/two-tone-settling.md, and at
+ss_cold and ff_cold on commit c6144aa. The transistors' two sides differ by up to 3.4 dB (at ff_cold), which
+the model's cubic terms do not carry. At ss_cold and ff_cold the model reads above both sides, 1.09 and
+3.57 dB above the lesser. The equations, the fit and the parameters at each corner are in
 `doc/datasheet.rst`.
 
 The datasheet, `doc/datasheet.rst`, gives every figure with its minimum, typical and maximum over the
@@ -161,22 +171,39 @@ corners and its source, and the main curves. `make datasheet` writes its plots a
 
 `make crossings` runs the shortest benches outside CI, from the extracted cells, at the crossings of the
 ranges. The corners are in `tools/crossing_corners.toml`, which `tools/crossings.toml` adds to
-`signoff/aruwa.toml`. Misses stand in `signoff/pending`. Figures from the last run:
+`signoff/aruwa.toml`. Misses stand in `signoff/pending`. Figures from the run at commit c6144aa:
 
-| crossing | gain at 6 GHz, code 8 | I1, I2 | settling | least margin over saturation |
-|---|---|---|---|---|
-| ss, 1.08 V, -40 C, worst-case passives | 9.82 dB | 4.81, 0.69 mA | 1.22 us | 89 mV, DAC at code 15 |
-| ff, 1.08 V, 125 C, best-case passives | 8.60 dB | 7.39, 1.12 mA | 0.57 us | -89 mV, M2, open |
-| ss, 1.2 V, 27 C, best-case passives | 9.73 dB | 5.29, 0.90 mA | 0.72 us | 177 mV |
-| ff, 1.2 V, 27 C, worst-case passives | 10.03 dB | 4.94, 0.91 mA | 0.74 us | 131 mV |
-| ss, 1.08 V, 125 C, best-case passives | 7.97 dB | 6.68, 0.99 mA | 0.71 us | -13 mV, MNS, open |
+| crossing | gain at 6 GHz, code 8 | I1, I2 | settling | start-up's current left | least margin over saturation |
+|---|---|---|---|---|---|
+| ss, 1.08 V, -40 C, worst-case passives | 8.52 dB | 3.13, 0.53 mA | 1.31 us | 0.00000002% | 117 mV, DAC at code 15 |
+| ff, 1.08 V, 125 C, best-case passives | 8.61 dB | 7.39, 1.12 mA | 0.66 us | 0.011% | -89 mV, M2, open |
+| ss, 1.2 V, 27 C, best-case passives | 9.73 dB | 5.29, 0.90 mA | 0.74 us | 0.000002% | 177 mV |
+| ff, 1.2 V, 27 C, worst-case passives | 10.03 dB | 4.94, 0.91 mA | 0.76 us | 0.0005% | 131 mV |
+| ss, 1.08 V, 125 C, best-case passives | 7.97 dB | 6.68, 0.99 mA | 0.76 us | 0.0002% | -13 mV, MNS, open |
+
+At -40 C the target also runs the startup and sparam benches at the other ends of the supply range and
+at the skewed corners. S21 and S11 are from 3.1 to 8 GHz at the code that the trim search picks at the
+corner's process at 27 C and 1.2 V, and `signoff sim` adds 10 mismatch samples:
+
+| crossing | code | S21 | S21, least of 10 samples | S11 | settling | start-up's current left |
+|---|---|---|---|---|---|---|
+| ss_cold_high (ss, 1.32 V, worst-case passives) | 15 | 9.47 dB | 8.97 dB | -10.35 dB | 0.89 us | 0.00000002% |
+| ff_cold_low (ff, 1.08 V, best-case passives) | 4 | 7.10 dB | 6.81 dB, open | -9.54 dB | 0.63 us | 0.00001% |
+| tt_cold_low (tt, 1.08 V) | 9 | 7.41 dB | 6.96 dB, open | -10.70 dB | 0.90 us | 0.000001% |
+| tt_cold_high (tt, 1.32 V) | 9 | 9.16 dB | 8.83 dB | -9.45 dB | 0.67 us | 0.000001% |
+| sf_cold (sf, 1.08 V) | 9 | 7.56 dB | 7.06 dB | -10.68 dB | 0.83 us | 0.0000002% |
+| fs_cold (fs, 1.08 V) | 8 | 7.22 dB | 6.87 dB, open | -10.64 dB | 0.98 us | 0.000004% |
+
+Each crossing's own die meets 7 dB at -40 C. The cold boost is weakest at fast and typical dice, whose
+MNT sinks more of MPC's current, so at 1.08 V the mismatch samples at ff, tt and fs reach below it. These
+stand in `signoff/pending` as crossing_cold_mismatch.
 
 | skewed corner | bench | figures |
 |---|---|---|
 | sf, 27 C, 1.2 V | trim | code 9, 10.03 dB, span 2.24 dB, largest step 0.32 dB, reach margin -0.68 dB |
 | fs, 27 C, 1.2 V | trim | code 8, 9.94 dB, span 2.33 dB, largest step 0.33 dB, reach margin -0.53 dB |
-| sf, -40 C, 1.08 V | headroom | 96 mV |
-| fs, -40 C, 1.08 V | headroom | 165 mV |
+| sf, -40 C, 1.08 V | headroom | 121 mV |
+| fs, -40 C, 1.08 V | headroom | 178 mV |
 
 The trimmed gain holds 9 to 11 dB at the skewed corners, and their steps stay under 0.35 dB, though one of
 the ten mismatch samples at fs reads 0.350 dB. Their reach misses as at tt. At ff, 125 C and 1.08 V with
@@ -187,14 +214,14 @@ The target also runs the three block benches at these crossings and at sf and fs
 that includes its cell's own and `tools/crossing_corners.toml` (`tools/crossings_stage.toml`,
 `tools/crossings_buffer.toml` and `tools/crossings_dac.toml`). The figures below are from `signoff sim
 tools/crossings_CELL.toml BENCH --corner CORNER` (signoff 1.6c), run once for each bench and corner as
-`make crossings` runs them. The follower's row is read at 27 C and 1.2 V with the corner's process and
+`make crossings` runs them, at commit c6144aa. The follower's row is read at 27 C and 1.2 V with the corner's process and
 passives, so its figures at ss_bcs and ss_hot_bcs are the same, and those at ss_cold and ff_hot_low equal
 ss and ff in Block benches below.
 
 | crossing | stage S11, 3.1 to 8 GHz | stage transimpedance at 6 GHz | I1, I2 | follower gain, codes 0 and 15 | follower span | DAC current, codes 0 and 15 | DAC least step |
 |---|---|---|---|---|---|---|---|
-| ss_cold (ss, 1.08 V, -40 C, worst-case passives) | -9.36 dB | 50.46 dB ohm | 4.81, 0.69 mA | -8.12, -6.14 dB | 1.98 dB, open | 1.80, 4.80 mA | 200 uA |
-| ff_hot_low (ff, 1.08 V, 125 C, best-case passives) | -9.52 dB | 49.01 dB ohm | 7.39, 1.12 mA | -7.04, -5.39 dB | 1.65 dB, open | 3.00, 8.01 mA | 332 uA |
+| ss_cold (ss, 1.08 V, -40 C, worst-case passives) | -11.85 dB | 49.97 dB ohm | 3.13, 0.53 mA | -8.12, -6.14 dB | 1.98 dB, open | 1.54, 4.10 mA | 171 uA |
+| ff_hot_low (ff, 1.08 V, 125 C, best-case passives) | -9.52 dB | 49.01 dB ohm | 7.39, 1.12 mA | -7.04, -5.39 dB | 1.65 dB, open | 3.01, 8.04 mA | 333 uA |
 | ss_bcs (ss, 1.2 V, 27 C, best-case passives) | -9.37 dB | 50.42 dB ohm | 5.29, 0.90 mA | -7.57, -5.93 dB | 1.64 dB, open | 2.03, 5.42 mA | 226 uA |
 | ff_wcs (ff, 1.2 V, 27 C, worst-case passives) | -9.38 dB | 50.44 dB ohm | 4.94, 0.91 mA | -7.53, -5.59 dB | 1.94 dB, open | 1.76, 4.70 mA | 196 uA |
 | ss_hot_bcs (ss, 1.08 V, 125 C, best-case passives) | -10.25 dB | 49.56 dB ohm | 6.68, 0.99 mA | -7.57, -5.93 dB | 1.64 dB, open | 2.70, 7.19 mA | 300 uA |
@@ -212,13 +239,13 @@ ss_bcs the DAC sinks 2.03 mA at code 0, against 1.87 mA at tt. With worst-case r
 Each drawn cell has a command bench in its own configuration, which simulates the cell's extraction with
 the other cells that it needs as schematics. The model bench fits the behavioural model to runs of the same
 circuits. Every figure below is from `signoff run` (signoff 1.6c) on `signoff/aruwa_stage.toml`,
-`signoff/aruwa_buffer.toml` and `signoff/aruwa_dac.toml`.
+`signoff/aruwa_buffer.toml` and `signoff/aruwa_dac.toml`, the runs of `make check` at commit c6144aa.
 
 | figure | limit | at tt | worst corner | bench |
 |---|---|---|---|---|
-| S11 of the stage, 3.1 to 8 GHz, code 8 | at most -7 dB | -9.40 dB | -7.75 dB at ff_cold | stage |
+| S11 of the stage, 3.1 to 8 GHz, code 8 | at most -7 dB | -9.40 dB | -8.54 dB at ff_cold | stage |
 | follower gain at 6 GHz, code 15 less code 0, 27 C and 1.2 V | at least 2 dB | 1.87 dB, open | 1.65 dB at ff_cold, open | follower |
-| least rise of the DAC's current from one code to the next | at least 0 | 207 uA | 200 uA at ss_cold | dac |
+| least rise of the DAC's current from one code to the next | at least 0 | 207 uA | 171 uA at ss_cold | dac |
 
 The stage bench (`benches/stage.tcl`) runs the whole amplifier with the extracted stage, the coils of
 `spice/aruwa.spice`, the bond wire and the ports of `benches/ports_sparam.spice`. The follower, the DAC at
@@ -231,8 +258,8 @@ the end of a 5 us transient from zero.
 |---|---|---|---|---|
 | tt | 50.55, 50.45, 50.10 dB ohm | 36.8 ohm | 5.09 mA | 0.90 mA |
 | ss_hot | 50.81, 49.74, 49.07 dB ohm | 41.4 ohm | 5.67 mA | 0.84 mA |
-| ss_cold | 50.95, 50.46, 49.81 dB ohm | 35.6 ohm | 4.81 mA | 0.69 mA |
-| ff_cold | 50.13, 50.90, 50.74 dB ohm | 32.0 ohm | 5.94 mA | 1.16 mA |
+| ss_cold | 50.86, 49.97, 49.54 dB ohm | 41.1 ohm | 3.13 mA | 0.53 mA |
+| ff_cold | 50.10, 50.76, 50.75 dB ohm | 33.8 ohm | 4.97 mA | 1.05 mA |
 
 The follower bench (`benches/follower.tcl`) drives z of the extracted follower from an ideal source and
 loads rfout with the port behind its 1 nF block and the 100 fF of the mixer. The DAC and the bias are
@@ -256,8 +283,8 @@ every code. The largest step is given in LSB, the mean step from code 0 to 15.
 |---|---|---|---|---|---|
 | tt | 1.87 mA | 3.52 mA | 4.97 mA | 207 uA | 1.000 LSB |
 | ss_hot | 2.07 mA | 3.91 mA | 5.52 mA | 230 uA | 1.000 LSB |
-| ss_cold | 1.80 mA | 3.40 mA | 4.80 mA | 200 uA | 1.000 LSB |
-| ff_cold | 2.33 mA | 4.41 mA | 6.22 mA | 259 uA | 1.000 LSB |
+| ss_cold | 1.54 mA | 2.90 mA | 4.10 mA | 171 uA | 1.000 LSB |
+| ff_cold | 1.91 mA | 3.60 mA | 5.09 mA | 212 uA | 1.000 LSB |
 
 Each bench is one ngspice session on one thread with the corner's seed. In `signoff sim` at one corner, the
 stage and follower benches take about 5 s and the DAC bench about 30 s.
@@ -435,7 +462,7 @@ not built yet.
 | `make s11-single-wire` | S11 with one 1 nH bond wire in place of the double bond, at tt |
 | `make two-tone` | two tones at 5.95 and 6.05 GHz into the extracted transistors at tt and the trimmed code, read from 60 to 100 ns, the run that the model's IIP3 is set beside, outside CI |
 | `make technique` | S21 with and without the Le-Ce band-pass section, at tt, on the schematic |
-| `make crossings` | the function, start-up and headroom benches and the three block benches at the crossings of the corners, the trim and block benches at sf and fs and the headroom bench at sf and fs cold, outside CI |
+| `make crossings` | the function, start-up and headroom benches and the three block benches at the crossings of the corners, the trim and block benches at sf and fs, the headroom bench at sf and fs cold, and the start-up and sparam benches at every -40 C crossing, outside CI |
 | `make datasheet` | one named run each of the sparam and noise benches at the four corners, the trim bench at tt, ss, ff, sf and fs and the model bench at tt, then the plots of `doc/datasheet/` and its figure and model tables from the whole run that `make check` leaves, with `tools/datasheet.py` |
 
 `.ci/run` installs the Debian packages that the checks use and calls `make check`.

@@ -33,4 +33,5 @@ first circuit end with what the repaired design does instead.
 | [reference-self-start.md](reference-self-start.md) | startup, the fault startup_disconnected |
 | [reference-supply-dependence.md](reference-supply-dependence.md) | aruwa_bias reference |
 | [startup-stuck-at-cold.md](startup-stuck-at-cold.md) | startup at ss_cold |
+| [startup-release-at-cold.md](startup-release-at-cold.md) | startup_release, s21_band at ss_cold, the cold boost of iref |
 | [function-tone-sampling.md](function-tone-sampling.md) | function bench |
