@@ -8,18 +8,26 @@ source [file join $root tools xschem_writer.tcl]
 set pmos_finger 8.0
 set pmos_length 1.0
 
-# micrometres; the reference's nmos and the start-up's release share its unit
+# micrometres; one nmos finger of the reference, the start-up's release and the cold boost
 set nmos_finger 1.0
 set nmos_length 1.0
 
-proc mirror {name x y drain fingers} {
+proc pmos_fingers {name x y drain gate fingers} {
     global pmos_finger pmos_length
-    mos pmos $name $x $y $drain pgate vdd [expr {$pmos_finger * $fingers}] $pmos_length $fingers
+    mos pmos $name $x $y $drain $gate vdd [expr {$pmos_finger * $fingers}] $pmos_length $fingers
+}
+
+proc nmos_fingers {name x y drain gate source fingers} {
+    global nmos_finger nmos_length
+    mos nmos $name $x $y $drain $gate $source [expr {$nmos_finger * $fingers}] $nmos_length $fingers
+}
+
+proc mirror {name x y drain fingers} {
+    pmos_fingers $name $x $y $drain pgate $fingers
 }
 
 proc reference_nmos {name x y drain source fingers} {
-    global nmos_finger nmos_length
-    mos nmos $name $x $y $drain ngate $source [expr {$nmos_finger * $fingers}] $nmos_length $fingers
+    nmos_fingers $name $x $y $drain ngate $source $fingers
 }
 
 schematic_open [file join $root xschem $cell.sch] $generator
@@ -85,12 +93,12 @@ mirror MPC 4800 0 cold 3
 note 4880 -60 "one reference current into the sense node"
 mos nmos MNT 4800 400 cold ngate vss 18.0 0.18 9
 note 4880 340 "0.18 um at ngate, so its threshold rises in the cold past what ngate holds; below about 10 C at ss and -10 C at tt it no longer sinks all of MPC"
-mos nmos MNE 5300 400 cold cold vss [expr {$nmos_finger * 2}] $nmos_length 2
+nmos_fingers MNE 5300 400 cold cold vss 2
 note 5380 340 "takes what MNT leaves"
-mos nmos MNF 5600 400 boost cold vss [expr {$nmos_finger * 10}] $nmos_length 10
+nmos_fingers MNF 5600 400 boost cold vss 10
 note 5680 340 "five MNE"
-mos pmos MPE 5600 0 boost boost vdd [expr {$pmos_finger * 2}] $pmos_length 2
-mos pmos MPF 5900 0 iref boost vdd [expr {$pmos_finger * 2}] $pmos_length 2
+pmos_fingers MPE 5600 0 boost boost 2
+pmos_fingers MPF 5900 0 iref boost 2
 note 5980 -60 "adds 38% to iref at ss_cold and 18% at tt, -40 C, 1.08 V"
 schematic_close
 
