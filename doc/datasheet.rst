@@ -301,7 +301,8 @@ bias network and reads the same IIP3 from 10 to 30 ns as from 60 to 100 ns at tt
 earlier window, and its figures below are those of the table above. The two sides of the transistors differ by
 up to 3.4 dB, which the model's cubic terms do not carry. The model's single figure lies between them at tt,
 above both at ss_cold and ff_cold (1.09 and 3.57 dB above the lesser), and at ss_hot 0.06 dB below the
-lesser.
+lesser. The figures are for tones 100 MHz apart. With the tones closer together the transistors' upper side
+reads lower, which the model does not carry.
 
 .. list-table:: IIP3 at 6 GHz, model and extracted transistors
    :header-rows: 1
@@ -386,8 +387,10 @@ These rows stand in ``signoff/pending``. Each figure is from the run named besid
      - S21, 3.1 to 8 GHz, after trim
      - at least 7 dB
      - 6.21 dB at ss_hot, 8 GHz, code 15
-     - The DAC's output conductance and capacitance at rfout cost about 1.8 dB against an ideal sink in the
-       fourth layout attempt. Five attempts and the analysis are in ``doc/notes/layout-parasitics.md``.
+     - The row also misses at 1.08 V and 125 C with typical and fast devices. The shortfall at 8 GHz appears
+       at every process at 1.08 V and 125 C. At ss_hot the DAC's output conductance and capacitance at rfout
+       cost about 1.8 dB against an ideal sink in the fourth layout attempt. Five attempts and the analysis
+       are in ``doc/notes/layout-parasitics.md``.
      - ``signoff run signoff/aruwa.toml`` at c6144aa
    * - s21_band_mismatch
      - the same, 10 mismatch samples at ss_hot and ss_cold

@@ -526,3 +526,9 @@ that now covers it. A case whose part is not built yet says so, and its row stan
      - moderate
      - MSS is two MNA, and a cold boost of iref holds S21.
      - Row startup_release, fault startup_release_weak.
+   * - 62
+     - The documents named ss_hot alone where S21 misses in band, though typical and fast dice miss at
+       1.08 V and 125 C too, and gave IIP3 without the tones' spacing.
+     - minor
+     - The documents say both.
+     - signoff/pending, README.md and doc/datasheet.rst.

@@ -63,7 +63,7 @@ over tt, ss_hot, ss_cold and ff_cold, and a row marked open stands in `signoff/p
 
 | figure | limit | at tt | worst corner | bench |
 |---|---|---|---|---|
-| S21, 3.1 to 8 GHz, after trim | at least 7 dB | 8.17 dB | 6.21 dB at ss_hot, open | sparam |
+| S21, 3.1 to 8 GHz, after trim | at least 7 dB | 8.17 dB | 6.21 dB at ss_hot, open. The row also misses at 1.08 V and 125 C with typical and fast devices. | sparam |
 | the same, 10 mismatch samples at ss_hot and ss_cold | at least 7 dB | | 6.06 dB at ss_hot, open | sparam |
 | S11, 3.1 to 8 GHz, after trim | at most -7 dB | -9.37 dB | -8.52 dB at ff_cold | sparam |
 | NF, 3.1 to 8 GHz, after trim | at most 5 dB | 3.26 dB | 4.69 dB at ss_hot | noise |
@@ -71,7 +71,7 @@ over tt, ss_hot, ss_cold and ff_cold, and a row marked open stands in `signoff/p
 | S21 at 6 GHz after trim, 27 C and 1.2 V | 9 to 11 dB | 10.02 dB (code 9) | 9.78 dB at ss (code 15) | trim |
 | the same, 10 mismatch samples at tt | 9 to 11 dB | 9.95 to 10.05 dB | | trim |
 | S21 at 6 GHz at code 8, untrimmed | printed | 9.90 dB | 9.12 dB at ss | trim |
-| IIP3, two tones at 6 GHz, from the model | at least -10 dBm | -3.18 dBm (code 9) | -6.30 dBm at ss_hot (code 15) | model |
+| IIP3, two tones at 6 GHz, from the model. The figures are for tones 100 MHz apart. With the tones closer together the transistors' upper side reads lower, which the model does not carry. | at least -10 dBm | -3.18 dBm (code 9) | -6.30 dBm at ss_hot (code 15) | model |
 | supply current, trimmed code | at most 14 mA | 11.08 mA | | supply |
 | model against transistors, 6 GHz, worst of 16 codes | at most 0.5 dB | 0.088 dB (code 15) | 0.167 dB at ss_hot (code 15) | model |
 | 6 GHz tone gain from power-up, code 8 | 7 to 13 dB | 9.87 dB | 7.83 dB at ss_hot | function |
